@@ -29,7 +29,33 @@ powers the macro down.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec table from `signoff run signoff/bhasar.toml`, as run by `.ci/run` on
+a clean clone of commit df207ab. Every figure is from the schematic with estimated wire loads;
+nothing is drawn or extracted yet. Worst figure over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
+and ff_hot (1.98 V, 125 C), with 20 fixed-seed mismatch samples a corner for the offset rows.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| code error, eight DC inputs, tt | at most 16 LSB | 4.5 LSB | tt | met |
+| code error, eight DC inputs, every corner | at most 16 LSB | 6.5 LSB | ff_hot | met |
+| comparator input-referred noise at 125 C (estimate from .noise) | at most 0.6 mV | 0.232 mV | ss_cold | met |
+| offset after calibration, every sample | at most 1.5 mV | 0.564 mV | ff_hot, sample 18 | met |
+| offset before calibration, sigma (reported) | | 4.66 to 5.91 mV | | reported |
+| decision time, 1 mV beyond the trip, full bank | at most 10 ns | 9.62 ns | ss_cold | met |
+| power-down release to first valid code | at most 4 us | 3.01 us | ss_cold | met |
+| power-down supply and reference current | at most 2 uA | 0.643 uA | ff_hot | met |
+| total power at 1 MS/s, sequencer by library estimate | at most 140 uW | 121.2 uW | tt | met |
+| sequencer testbench failures | 0 | 0 | | met |
+| SNDR near Nyquist (model), at least 55 dB, stretch 58 dB | | | | open: model not built |
+| model against transistors, eight DC inputs | at most 1 LSB | | | open: model not built |
+| routed sequencer slack and violations | | | | open: flow not built |
+| offset drift with the code held from 27 C (stretch) | at most 2.3 mV | | | open: bench not built |
+
+Most of the code error is the gain error of the top-plate parasitic. The ±1.05 V inputs read
+4.5 LSB (tt) to 6.5 LSB (ff_hot, low capacitor corner) beyond their ideal codes. The sequencer's
+share of the total power, 99 uW, is OpenSTA's estimate with the comparator outputs toggling every
+clock cycle and all other activity propagated by OpenSTA. Every open item, with its reason, is
+listed in signoff/pending.
 
 ## Ports
 
@@ -49,7 +75,8 @@ RESULTS_TABLE
 The sequencer has no power-on reset. pd high is its only reset, so a macro whose pd is tied low
 powers up in an arbitrary state, possibly uncalibrated and with ready high. After pd falls, a
 two-stage synchroniser, four start-up cycles, two cycles of calibration sampling, the 24-cycle
-calibration search and the first conversion take about 49 clock cycles to the first valid code.
+calibration search and the first conversion take 48 to 49 clock cycles to the first valid code,
+depending on the clock phase at release (3.01 us in the adc bench).
 
 ## Conversion timing
 
