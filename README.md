@@ -100,6 +100,7 @@ depending on the clock phase at release (3.01 us in the adc bench).
 | tb/ | self-checking sequencer testbench |
 | flow/ | synthesis to sky130_fd_sc_hd, the gate-to-transistor netlister, the library power script |
 | signoff/ | signoff configuration, the locked limits and the pending list |
+| tests/ | pytest cases with their inputs, and the planted fault |
 | doc/ | design review and design notes |
 
 ## Use
