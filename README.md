@@ -51,11 +51,13 @@ and ff_hot (1.98 V, 125 C), with 20 fixed-seed mismatch samples a corner for the
 | routed sequencer slack and violations | | | | open: flow not built |
 | offset drift with the code held from 27 C (stretch) | at most 2.3 mV | | | open: bench not built |
 
-Most of the code error is the gain error of the top-plate parasitic. The ±1.05 V inputs read
-4.5 LSB (tt) to 6.5 LSB (ff_hot, low capacitor corner) beyond their ideal codes. The sequencer's
-share of the total power, 99 uW, is OpenSTA's estimate with the comparator outputs toggling every
-clock cycle and all other activity propagated by OpenSTA. Every open item, with its reason, is
-listed in signoff/pending.
+In the same run the code error grows with the input at every corner. The ±0.15 V inputs read
+0.5 LSB from their ideal codes, and the ±1.05 V inputs 3.5 to 6.5 LSB (6.5 LSB at -1.05 V,
+ff_hot). That is the pattern of the gain error that the top-plate parasitic gives, though the
+run does not separate it from offset. The sequencer's share of the total power, 99 uW in the
+same run, is OpenSTA's estimate with the comparator outputs toggling every clock cycle and all
+other activity propagated by OpenSTA. Every open item, with its reason, is listed in
+signoff/pending.
 
 ## Ports
 
@@ -76,7 +78,9 @@ The sequencer has no power-on reset. pd high is its only reset, so a macro whose
 powers up in an arbitrary state, possibly uncalibrated and with ready high. After pd falls, a
 two-stage synchroniser, four start-up cycles, two cycles of calibration sampling, the 24-cycle
 calibration search and the first conversion take 48 to 49 clock cycles to the first valid code,
-depending on the clock phase at release (3.01 us in the adc bench).
+depending on the clock phase at release. In the run named under Results, the sequencer
+testbench saw 48 cycles in eight wake-ups and 49 in six, and the adc bench 3.01 us at every
+corner.
 
 ## Conversion timing
 
