@@ -24,8 +24,8 @@ vc2 cal2 0 0
 vc3 cal3 0 0
 vc4 cal4 0 0
 vc5 cal5 0 0
-cdp dec_p 0 10f
-cdn dec_n 0 10f
+.include benches/decision_load.spice
+xload dec_p dec_n vdda 0 decision_load
 xdut inp inn comp_clk short trim dec_p dec_n cal0 cal1 cal2 cal3 cal4 cal5 vdda 0 comparator
 
 .control

@@ -34,8 +34,8 @@ vc2 cal2 0 0
 vc3 cal3 0 0
 vc4 cal4 0 0
 vc5 cal5 0 {vdd}
-cdp dec_p 0 10f
-cdn dec_n 0 10f
+.include benches/decision_load.spice
+xload dec_p dec_n vdda 0 decision_load
 xdut inp inn comp_clk short trim dec_p dec_n cal0 cal0 cal0 cal0 cal0 cal5 vdda 0 comparator
 
 * held copy: clock high, both outputs held at the mid-integration level through
@@ -48,8 +48,7 @@ xdut inp inn comp_clk short trim dec_p dec_n cal0 cal0 cal0 cal0 cal0 cal5 vdda 
 vhip hinp cm dc 0 ac 1
 vhclk hclock_source 0 {vdd}
 rhclk hclock_source hcomp_clk 50 noisy=0
-chp hdec_p 0 10f
-chn hdec_n 0 10f
+xhload hdec_p hdec_n vdda 0 decision_load
 xhold hinp cm hcomp_clk 0 0 hdec_p hdec_n 0 0 0 0 0 cal5 vdda 0 comparator
 vhold level 0 1.4
 lhp level xhold.outp_int 1m

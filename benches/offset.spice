@@ -3,14 +3,16 @@ offset of the comparator before and after the sequencer's wake-up calibration
 * can also force calibration codes and search the input for the trip point
 * wake-up calibration, then a slow ramp through zero in conversion mode: residual_mv is the
 * trip at the calibrated code; then trip searches with the comparator clocked every cycle:
-* raw_mv at code 32, step_mv from codes 32 and 33, trim_shift_mv from trim at code 32
+* raw_mv at code 32, step_mv from codes 32 and 33, trim_shift_mv from trim at code 32, and
+* the trip points at codes 0 and 63, the reach of the bank; margin_mv is how far the nearer
+* end lies beyond zero input
 * load-capacitance calibration (An Analysis on a Dynamic Amplifier and Calibration Methods
 * for a Pseudo-Differential Dynamic Comparator, section 3): a code moves the trip by one unit
 * on each side, so the trim's single unit is half a step; the search keeps a bit when
 * dec_p wins, so it rounds only if trim moves the trip down
 
 .param period=62.5n release=100n
-.param ramp_start=3.1u ramp_stop=6.4u range=1.6m measure_start=6.5u stop=9u
+.param ramp_start=3.1u ramp_stop=6.4u range=1.6m measure_start=6.5u stop=10.7u
 * XSPICE devices cut trtol to 1, which costs steps everywhere: tick sets the step where it counts
 .option xtrtol=7
 .param lsb={64m/1024}
@@ -20,9 +22,9 @@ vdd supply 0 {vdd}
 rdd supply vdda 1
 vcm cm 0 0.6
 
-* input: the ramp, and the trip search's input code (lsb a code, 512 at zero)
+* input: the ramp, and the trip search's input code (lsb a code, 512 at zero, four lsb when wide)
 vramp ramp 0 pwl(0 0 {ramp_start} 0 {ramp_start+100n} {-range} {ramp_stop} {range} {ramp_stop+10n} 0)
-bip inp_source 0 v = 0.6 + v(ramp) + {lsb}*(512*v(a9) + 256*v(a8) + 128*v(a7) + 64*v(a6) + 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0) - 512)
+bip inp_source 0 v = 0.6 + v(ramp) + {lsb}*(1 + 3*v(wide))*(512*v(a9) + 256*v(a8) + 128*v(a7) + 64*v(a6) + 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0) - 512)
 rip inp_source inp 1k
 rin cm inn 1k
 * one array's capacitance on each input
@@ -40,11 +42,11 @@ alatch [xdut.outp xdut.outn] [d_latch_p d_latch_n] to_logic
 
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/offset_cosim.vvp"]
 * a vector's bits are listed from its most significant
-aseq [d_latch_n d_latch_p d_measure d_dec_n d_dec_p d_pd d_clk] [d_tick d_strobe d_a9 d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_short d_trim d_comp_clk d_cal5 d_cal4 d_cal3 d_cal2 d_cal1 d_cal0 d_ready] sequencer
+aseq [d_latch_n d_latch_p d_measure d_dec_n d_dec_p d_pd d_clk] [d_wide d_tick d_strobe d_a9 d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_short d_trim d_comp_clk d_cal5 d_cal4 d_cal3 d_cal2 d_cal1 d_cal0 d_ready] sequencer
 
 aout [d_ready d_cal0 d_cal1 d_cal2 d_cal3 d_cal4 d_cal5 d_comp_clk d_trim d_short] [ready cal0 cal1 cal2 cal3 cal4 cal5 clock_out trim short] to_supply
 .model to_supply dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-acode [d_a0 d_a1 d_a2 d_a3 d_a4 d_a5 d_a6 d_a7 d_a8 d_a9 d_strobe] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 strobe] to_unit
+acode [d_a0 d_a1 d_a2 d_a3 d_a4 d_a5 d_a6 d_a7 d_a8 d_a9 d_strobe d_wide] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 strobe wide] to_unit
 .model to_unit dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 * tick's edges set ngspice's time step through each decision
@@ -53,8 +55,8 @@ atick [d_tick] [tick] to_tick
 rtick tick 0 1k
 
 rclk clock_out comp_clk 50
-cdp dec_p 0 10f
-cdn dec_n 0 10f
+.include benches/decision_load.spice
+xload dec_p dec_n vdda 0 decision_load
 cready ready 0 10f
 xdut inp inn comp_clk short trim dec_p dec_n cal0 cal1 cal2 cal3 cal4 cal5 vdda 0 comparator
 
@@ -90,14 +92,18 @@ else
 end
 
 * trip searches, read while each result is held
-let trips = vector(3)
+let trips = vector(5)
 let k = 0
-while k < 3
+while k < 5
   let count = k + 1
   meas tran strobe_end when v(strobe)=0.5 fall=$&count
   let at_end = strobe_end - 2n
   meas tran held find vin at=$&at_end
-  let trips[k] = held + lsb/2
+  if k < 3
+    let trips[k] = held + lsb/2
+  else
+    let trips[k] = held + 2*lsb
+  end
   let k = k + 1
 end
 
@@ -107,6 +113,12 @@ let raw = trips[0]*1e3
 let step = (trips[1] - trips[0])*1e3
 let trim_shift = (trips[2] - trips[0])*1e3
 let trim_units = trim_shift/step*2
+let bottom = trips[3]*1e3
+let top = trips[4]*1e3
+let margin = -bottom
+if top < margin
+  let margin = top
+end
 echo ready_us = $&ready_us
 echo code = $&code
 echo trip_mv = $&trip_mv
@@ -115,5 +127,8 @@ echo raw_mv = $&raw
 echo step_mv = $&step
 echo trim_shift_mv = $&trim_shift
 echo trim_units = $&trim_units
+echo trip_code0_mv = $&bottom
+echo trip_code63_mv = $&top
+echo margin_mv = $&margin
 .endc
 .end

@@ -1,6 +1,10 @@
 * XSPICE devices cut trtol to 1, which costs time steps everywhere
 .option xtrtol=7
 
+* the sequencer's input cells on dec_p and dec_n, which the bridge does not load
+.include benches/decision_load.spice
+xdecision_load dec_p dec_n vddd 0 decision_load
+
 * sequencer, cosimulated in icarus, with vddd levels; its outputs switch 1 ns after the clock
 abridge_in [dec_n dec_p pd clk] [d_dec_n d_dec_p d_pd d_clk] to_digital
 asequencer [d_dec_n d_dec_p d_pd d_clk]

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // din  = {latch_n, latch_p, measure, dec_n, dec_p, pd, clk}
-// dout = {tick, strobe, dac[9:0], short, trim, comp_clk, cal[5:0], ready}
+// dout = {wide, tick, strobe, dac[9:0], short, trim, comp_clk, cal[5:0], ready}
 // d_cosim lists each vector from its most significant bit
 // The sequencer calibrates and converts as in the macro. Once measure is high, the
 // comparator is clocked every cycle but while a result is held, and a trip search runs
@@ -9,7 +9,7 @@
 // strobe marks each result.
 module offset_cosim (
     input  logic [6:0]  din,
-    output logic [21:0] dout
+    output logic [22:0] dout
 );
 
     logic clk, pd, dec_p, dec_n, measure, latch_p, latch_n;
@@ -27,8 +27,9 @@ module offset_cosim (
         .cal(sequencer_cal), .dn_p(), .up_p(), .dn_n(), .up_n(), .data(), .valid(), .ready(ready)
     );
 
-    // settings: code 32, its neighbour, code 32 with trim
-    localparam logic [2:0] SETTINGS = 3'd3;
+    // settings: code 32, its neighbour, code 32 with trim, then the bank's ends on a
+    // four times wider input range
+    localparam logic [2:0] SETTINGS = 3'd5;
     localparam logic [3:0] LAST_BIT = 4'd10;
     localparam logic [3:0] LAST_STEP = 4'd12;
 
@@ -45,7 +46,9 @@ module offset_cosim (
         case (setting)
             3'd0: {forced_cal, forced_trim} = {6'd32, 1'b0};
             3'd1: {forced_cal, forced_trim} = {6'd33, 1'b0};
-            default: {forced_cal, forced_trim} = {6'd32, 1'b1};
+            3'd2: {forced_cal, forced_trim} = {6'd32, 1'b1};
+            3'd3: {forced_cal, forced_trim} = {6'd0, 1'b0};
+            default: {forced_cal, forced_trim} = {6'd63, 1'b0};
         endcase
 
     // trip search: one settling cycle, ten bits, two cycles holding the result;
@@ -104,7 +107,10 @@ module offset_cosim (
             repeat (3) #0.25 tick = ~tick;
         end
 
-    assign dout = {tick, strobe, dac,
+    logic wide;
+    assign wide = forcing && setting >= 3'd3;
+
+    assign dout = {wide, tick, strobe, dac,
                    forcing ? 1'b0 : sequencer_short,
                    forcing ? forced_trim : sequencer_trim,
                    comp_clk,
