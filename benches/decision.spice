@@ -42,11 +42,12 @@ while code < 2
   alter vc4 dc = $&level
   alter vc5 dc = $&level
 
-  * trip point, from the latch state at the end of the first pulse
-  let low = -0.06
-  let high = 0.06
+  * trip point, from the latch state at the end of the first pulse; the bank's ends lie near
+  * 60 mV at ff_hot on the schematic, which has no wiring on the pre-amplifier outputs
+  let low = -0.12
+  let high = 0.12
   let step = 0
-  while step < 14
+  while step < 15
     let middle = (low + high)/2
     alter vip pwl = [ 0 $&middle 1 $&middle ]
     tran 0.05n 40n

@@ -47,6 +47,10 @@ With 20 um pfets and 2 um nfets on the largest weight, the bottom plate of weigh
 to settle within 1.17 mV at ss_cold on its vss-to-vref edge, over the 5 ns driver budget. The
 pfet has only 1.2 V of gate drive from vref. The drivers were doubled (40 um and 3 um on weight
 8, halving per weight), and every weight now settles within 4.5 ns at ss_cold in plain ngspice.
+The driver_settling bench, which drives weight 8 from the sequencer's buf_2 output cells
+through an estimated route with vref behind its package and bond wire, later measured 5.6 ns
+at ss_cold for both halves, over that 5 ns budget though well inside the 31 ns low phase in
+which the weights switch. The figure is listed in signoff/pending.
 
 Sequencer outputs lost in cosimulation
 --------------------------------------
@@ -119,3 +123,107 @@ return a little charge as they relax. Most of that start-up charge is crowbar cu
 array's vss-half drivers while their input passes mid-supply during the ramp. A pfet_01v8_hvt
 pull-up cut it by 60% but missed the 5 ns settling budget at ss_cold, so the drivers are
 unchanged and the start-up charge is a property of the macro that the reference must supply.
+
+Raw offset set by the latch's short devices
+-------------------------------------------
+
+The first comparator's raw offset had a sigma of 4.66 mV over the 20 samples at ss_cold, about
+1.7 times the 2.7 mV of its input pair alone, so the bank reached only about 4 sigma either side.
+The kit's threshold mismatch for a short nfet_01v8 grows steeply under 1 um2 (the mismatch
+constant of 3.356 mV um is multiplied by factors in 1/L, 1/W and 1/(WL), giving about 44 mV for
+0.5 um by 0.15 um), and the latch's cross-coupled and reset devices, referred to the input
+through a pre-amplifier gain of about 6, were the main part. The latch tail, cross-coupled pair
+and reset devices are now four times wider. With the input pair at 16 um by 0.5 um, a plain
+ngspice trip search over 30 samples at ss_cold went from 4.36 to 2.76 mV.
+
+Decision time at ss_cold
+------------------------
+
+The first comparator decided in 9.62 ns at ss_cold on the schematic, 4% inside the 10 ns row
+before any wiring. At -40 C and 1.62 V the pre-amplifier integrated slowly on a 1 um long pair
+and heavily loaded outputs. The pair went to 0.5 um length (four times the current for the same
+area), its clock switches and the latch devices doubled to quadrupled, and the outputs' MOS load
+shrank. The schematic then decided in 5.27 ns at ss_cold with the sequencer's input cells on
+dec_p and dec_n (``signoff sim signoff/bhasar.toml decision --corner ss_cold --schematic``).
+
+Mean raw offset from correlated samples
+---------------------------------------
+
+The first comparator's raw offset averaged -1.2 to -1.5 mV over the 20 samples at each corner,
+which looked like a systematic offset. The same comparator without mismatch read -0.03 mV at
+ss_cold. The three corners draw the same fixed seeds, so their means are one draw of a sample
+mean whose standard error was about 1 mV, not three independent findings. The offset rows now
+print both the mean over the samples (offset_uncalibrated_mean) and the figure without mismatch
+(offset_nominal) at each corner.
+
+Drawn wiring shrank the calibration reach
+-----------------------------------------
+
+The first drawn comparator met its decision time (8.07 ns at ss_cold, extracted) but the
+wiring added about 40 fF to each pre-amplifier output and 6 fF between them. The calibration step
+is a bank unit over the node's whole capacitance, so the bank's reach at ss_cold fell from
+-15.6/+16.2 mV on the schematic to -9.7/+11.3 mV, about 3 sigma of the raw offset. The 25 fF MOS
+load on each output, which had been there only to set the step, is gone, and the bank units grew
+from 0.42 um to 0.6 um width. With the bank's wiring balanced (next note), the extracted
+comparator reaches -15.2/+15.1 mV at ss_cold without mismatch and decides in 8.44 ns
+(``signoff run signoff/comparator.toml``). Units of 0.7 um reached -16.1/+16.1 mV, but the
+decision at ss_cold took 9.17 ns, so the units stay at 0.6 um.
+
+Bank wiring unbalanced the pre-amplifier outputs
+------------------------------------------------
+
+In the first drawn bank, the two channels at the bank's edges, next to the vdda guard ring,
+both carried outp_int, and the strap of outp_int ran between two bank-control straps. The
+extraction put 40.0 fF of wiring on outp_int against 35.9 fF on outn_int, and the raw offset
+without mismatch read +0.59, +0.91 and +1.53 mV at ss_cold, tt and ff_hot (about 1.1 steps at
+each corner, as a capacitance imbalance gives). Every bank row now alternates which side of the
+centre column holds the p unit below its n partner, so every channel carries both outputs over
+half its width. The extraction gives 42.2 and 41.0 fF, and the raw offset without mismatch reads
+-0.28, -0.53 and -0.78 mV (``signoff sim signoff/bhasar.toml offset --samples 0``).
+
+Calibration search truncates instead of rounding
+------------------------------------------------
+
+The trim unit should make the search round to the nearest code, so that the residual spans
+half a step either side of zero. On the extracted comparator the residuals of every sample at
+every corner lie between minus one step and zero (at tt, -0.026 to -0.79 mV with a 0.75 to
+0.81 mV step), as if the trim had no effect. The offset bench's forced trips at fixed codes
+agree with its ramp measurement of the residual, and show the trim moving the trip down by half
+a step, so the search itself sees a trip point 0.2 to 0.9 mV higher than the forced trips at
+the same code. With the trim unit moved to the p bank as a check, the search landed one code
+lower again. The cause is not found; the residual still meets the 1.5 mV row with its whole
+step (0.96 mV at ff_hot, extracted). The item stays open in signoff/pending.
+
+Array dn inputs loaded the logic
+--------------------------------
+
+Each weight's dn input drove its output stage directly, 43 um of gate on weight 8, while up
+passed a small lead inverter, so one logic output cell carried about 70 fF. A lead inverter
+alone would invert the r half and change the sequencer's meaning of dn, so dn now passes a
+two-inverter buffer: a near-minimum first stage, about 2 um of gate on weight 8, then a stage
+sized as the up lead. The r half settles 0.03 ns later at tt than before
+(``signoff sim benches/crossings.toml driver_settling --corner tt``).
+
+Bootstrap switch over-stressed on a full-scale step
+---------------------------------------------------
+
+At ff_hot, with the held sample at 0 V and the input at 1.2 V, the first switch boosted its gate
+to about 3 V while the top plate was still at the last sample, and 2.38 V stood across the
+sampling device's gate and top plate for 18 ns (stress bench, on the switch as first built).
+Three attempts, each measured with the stress and switch_settling benches:
+
+1. Sampling starts unboosted: the gate charges to vdda with the bottom plate still grounded,
+   so the top plate follows the input first, and a starved delay releases the bottom plate
+   about 9 ns later. 2.08 V for 42 ns at ff_hot.
+2. A weaker follower (0.42 um by 0.5 um) and 53 fF on the bottom plate slow the boost edge;
+   the discharge got a low-threshold protect device and a pull-up on its middle node, whose
+   drain-source had taken 2.16 V at ss_cold. 2.07 V for 14 ns at ff_hot, 1.94 V at tt.
+3. The release delay doubled (about 18 ns) and the follower went to 1 um length. 2.07 V for
+   15.5 ns at ff_hot, 1.94 V at tt, 1.89 V at ss_cold; the held error varies by 0.05 mV over
+   the input at ff_hot, against 0.52 mV on the first switch.
+
+The sampling device's gate now stays within 1.98 V of the top plate and the input. The
+remaining 2.07 V is on the switch's internal timing nodes (sample_late, drop, release) to
+ground, which rise about 90 mV above the 1.98 V supply as the boost edge couples into them
+through the kick and release devices; the boost capacitor's top side reaches 2.01 V over its
+gate driver. It stays listed in signoff/pending with its figure and duration.

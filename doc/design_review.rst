@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification, with hand
 calculations from the kit's models. A second reading of the plan added three cases (11 to 13).
-Figures quoted from benches come from ``signoff run signoff/bhasar.toml`` on the schematic, with
-20 mismatch samples at each corner for the offset bench.
+Figures in rows 1 to 13 come from ``signoff run signoff/bhasar.toml`` on the schematic, with
+20 mismatch samples at each corner for the offset bench. Rows 14 to 19 are the review of the
+first whole circuit; their figures are from the extracted comparator (capacitance only) with the
+other blocks on the schematic, in the runs that each row names.
 Each row gives the failing case, its severity, the fix, and the row or run that covers it.
 Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked otherwise.
 
@@ -107,3 +109,61 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
      - pd must be held high until both supplies are in range and then released, at every
        power-up. The port table states it, and the adc bench ramps the supplies with pd high.
      - conversion_typical, wakeup_time
+   * - 14
+     - At ss_cold the bank reached 17.9 mV either side of code 32, about 4 sigma of the raw
+       offset (4.66 mV over 20 samples); the latch and reset devices, referred through the
+       pre-amplifier, made up much of the raw offset.
+     - serious
+     - Latch and reset devices four times wider, input pair 16 um by 0.5 um. Drawing then added
+       about 40 fF of wiring to each pre-amplifier output, so the MOS loads went and the bank
+       units grew to 0.6 um. The offset bench prints the trip points at codes 0 and 63 of each
+       sample, and scripts/coverage.py gives the reach over sigma. Extracted, 20 samples: raw
+       sigma 3.62, 3.71 and 3.84 mV at ss_cold, tt and ff_hot; coverage 4.17 and 4.24 sigma at
+       ss_cold, 6.5 at tt, 9.6 at ff_hot. ss_cold misses 4.5 sigma and is listed in
+       signoff/pending.
+     - offset_reach, offset_uncalibrated_sigma, offset_calibrated;
+       ``signoff sim signoff/bhasar.toml offset noise decision drift`` and a held-out run of 40
+       samples with seed 2 at ss_cold (README)
+   * - 15
+     - 9.62 ns decision at ss_cold on the schematic, 4% under the 10 ns row before wiring.
+     - serious
+     - Shorter, wider input pair, wider clock switches and latch, lighter outputs: 5.27 ns at
+       ss_cold on the schematic with the decision loads of row 17. Extracted, 8.44 ns at
+       ss_cold.
+     - decision_time in both configurations (``signoff run signoff/comparator.toml``)
+   * - 16
+     - The sequencer's library estimate is 82% of the power.
+     - moderate
+     - Open: clock gating of the registers that change rarely is the next logic work. The
+       row is met meanwhile (125.1 uW at tt, schematic, before the drawn comparator).
+     - total_power; listed in signoff/pending
+   * - 17
+     - dec_p and dec_n drove only a bench bridge; the CDAC's dn inputs drove the largest
+       weight's 43 um of driver gate straight from the logic.
+     - minor
+     - The benches load dec_p and dec_n with the sequencer's two input cells (nor2_1,
+       a21boi_0) behind an estimated 180 ohm, 24 fF route each (benches/decision_load.spice).
+       Each dn input now passes a two-inverter buffer, so bottom plates keep their polarity and
+       the logic sees about 2 um of gate on weight 8.
+     - conversion rows; driver_settling in doc/crossings.rst
+   * - 18
+     - Mean raw offset of -1.2 to -1.5 mV at the three corners.
+     - minor
+     - Without mismatch the first comparator read -0.03 mV at ss_cold: the means were one draw
+       of a sample mean with a standard error of about 1 mV, shared by the corners' identical
+       seeds. The first drawing did add +0.6 to +1.5 mV through unbalanced bank wiring, which the
+       interleaved bank rows removed. Extracted: -0.28, -0.53 and -0.78 mV without mismatch,
+       -0.39, -0.63 and -0.83 mV mean of 20 samples, at ss_cold, tt and ff_hot.
+     - offset_nominal, offset_uncalibrated_mean
+   * - 19
+     - 2.17 V across the sampling switch's gate and drain at ff_hot for a full-scale step.
+     - minor
+     - Sampling now starts unboosted, with the bottom plate still grounded, so the top plate
+       follows the input before the boost; the bottom plate is released about 18 ns later
+       through a starved delay, and a weaker follower and a 53 fF capacitor on the bottom plate
+       slow the boost edge. The stress bench prints the largest voltage across any two
+       terminals of a switch device: 1.89 V at ss_cold, 1.94 V at tt, 2.07 V for 15.5 ns at
+       ff_hot (2.38 V for 18 ns before). The sampling device's gate stays within 1.98 V of
+       the top plate; the 2.07 V is on internal timing nodes lifted 90 mV over vdda by the boost
+       edge. ff_hot is still over 1.98 V and is listed.
+     - bootstrap_stress (project row, every corner); switch_settling in doc/crossings.rst

@@ -15,10 +15,10 @@ def width(top, k, least=minimum):
     return max(least, round(top * 2 ** (k - weights + 1), 2))
 
 
-def mos(name, drain, gate, source, body, kind, w, note):
+def mos(name, drain, gate, source, body, kind, w, note, l=0.15):
     area = round(0.29 * w, 4)
     perimeter = round(2 * w + 0.58, 4)
-    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 w={w} l=0.15 "
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 w={w} l={l} "
             f"ad={area} as={area} pd={perimeter} ps={perimeter} $ {note}")
 
 
@@ -27,12 +27,30 @@ def weight(k):
     p = width(pull_up_top, k, 1.0)
     lead_n = max(minimum, round((n + p) / 16, 2))
     lead_p = max(minimum, round(2 * lead_n, 2))
+    first_n = max(minimum, round(lead_n / 4, 2))
+    first_p = max(minimum, round(2 * first_n, 2))
     load = f"{2 ** k} half-units"
     lines = [f"* weight {k}, {2 ** k} half-units a half"]
-    lines.append(mos(f"xdn{k}n", f"bottom{k}r", f"dn{k}", "vss", "vss", "nfet", n,
-                     f"{load}; at ss_cold within 1.17 mV of vss in 4.3 ns"))
-    lines.append(mos(f"xdn{k}p", f"bottom{k}r", f"dn{k}", "vref", "vref", "pfet", p,
-                     f"{load}; only 1.2 V of gate drive, within 1.17 mV of vref in 4.6 ns at ss_cold; well on vref"))
+    # dn passes a two-inverter buffer, so bottom{k}r stays not dn{k} and the logic
+    # output sees one small gate, as up{k} does through its lead stage
+    first_fanout = (lead_n + lead_p) / (first_n + first_p)
+    lead_fanout = (n + p) / (lead_n + lead_p)
+    first_reason = "minimum" if first_n == minimum else "near minimum"
+    lines.append(mos(f"xdb{k}an", f"dn{k}_bar", f"dn{k}", "vss", "vss", "nfet", first_n,
+                     f"the only gate on the logic output: {first_reason}, "
+                     f"fan-out {first_fanout:.1f} into the next stage"))
+    lines.append(mos(f"xdb{k}ap", f"dn{k}_bar", f"dn{k}", "vdda", "vdda", "pfet", first_p,
+                     "twice the nfet for even edges, as in the up lead; vdda-level stage"))
+    lines.append(mos(f"xdb{k}bn", f"dn{k}_buf", f"dn{k}_bar", "vss", "vss", "nfet", lead_n,
+                     f"sized as the up lead, fan-out {lead_fanout:.1f} into the output stage"))
+    lines.append(mos(f"xdb{k}bp", f"dn{k}_buf", f"dn{k}_bar", "vdda", "vdda", "pfet", round(1.2 * lead_p, 2),
+                     "off in power-down, when dn is low: l=0.18 against 5 uA of leakage over both "
+                     "arrays at ff 125 C, a fifth wider for the up lead's drive; vdda-level, so its high holds the vref pfet off",
+                     l=0.18))
+    lines.append(mos(f"xdn{k}n", f"bottom{k}r", f"dn{k}_buf", "vss", "vss", "nfet", n,
+                     f"{load}; halves with the load: weight 8 within 1.17 mV of vss 5.1 ns after the logic edge at ss_cold"))
+    lines.append(mos(f"xdn{k}p", f"bottom{k}r", f"dn{k}_buf", "vref", "vref", "pfet", p,
+                     f"{load}; only 1.2 V of gate drive: weight 8 within 1.17 mV of vref 5.6 ns after the logic edge at ss_cold; well on vref"))
     lines.append(mos(f"xup{k}n", f"up{k}_bar", f"up{k}", "vss", "vss", "nfet", lead_n,
                      "vdda-level stage, fan-out about 4"))
     lines.append(mos(f"xup{k}p", f"up{k}_bar", f"up{k}", "vdda", "vdda", "pfet", lead_p,
