@@ -24,7 +24,8 @@ xsequencer clk pd dec_p dec_n sample short trim comp_clk cal0 cal1 cal2 cal3 cal
 
 .control
 save i(vdd) i(lref)
-tran 1n 3u
+* a 5 ns step limit gave the same averages as 1 ns within 0.03% at ff_hot, in less time
+tran 5n 3u
 
 * supply and reference pin currents over the last microsecond, 16 clock cycles; the pin
 * current is taken after the bond wire, because the package capacitor is still recharging

@@ -30,34 +30,89 @@ powers the macro down.
 ## Results
 
 The table is signoff's spec table from `signoff run signoff/bhasar.toml`, as run by `.ci/run` on
-a clean clone of commit df207ab. Every figure is from the schematic with estimated wire loads;
-nothing is drawn or extracted yet. Worst figure over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
-and ff_hot (1.98 V, 125 C), with 20 fixed-seed mismatch samples a corner for the offset rows.
+a clean clone of commit b8beb79. The comparator is simulated from its drawn layout, extracted
+with capacitance only by signoff; the bootstrap switches, the arrays and the sequencer are
+simulated from their schematics (the sequencer as synthesised kit cells where a bench needs
+it), with estimated wire loads. Worst figure over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and
+ff_hot (1.98 V, 125 C), with 20 fixed-seed mismatch samples a corner for the offset rows.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| code error, eight DC inputs, tt | at most 16 LSB | 4.5 LSB | tt | met |
-| code error, eight DC inputs, every corner | at most 16 LSB | 6.5 LSB | ff_hot | met |
-| comparator input-referred noise at 125 C (estimate from .noise) | at most 0.6 mV | 0.232 mV | ss_cold | met |
-| offset after calibration, every sample | at most 1.5 mV | 0.564 mV | ff_hot, sample 18 | met |
-| offset before calibration, sigma (reported) | | 4.66 to 5.91 mV | | reported |
-| decision time, 1 mV beyond the trip, full bank | at most 10 ns | 9.62 ns | ss_cold | met |
-| power-down release to first valid code | at most 4 us | 3.01 us | ss_cold | met |
-| power-down supply and reference current | at most 2 uA | 0.643 uA | ff_hot | met |
-| total power at 1 MS/s, sequencer by library estimate | at most 140 uW | 121.2 uW | tt | met |
+| code error, eight DC inputs, tt | at most 16 LSB | 5.5 LSB | tt | met |
+| code error, eight DC inputs, every corner | at most 16 LSB | 8.5 LSB | ff_hot | met |
+| code error with mismatch, three samples at tt (project row) | at most 16 LSB | 6.5 LSB | tt, sample 3 | met |
+| comparator input-referred noise at 125 C (estimate from .noise) | at most 0.6 mV | 0.151 mV | ss_cold | met |
+| offset after calibration, every sample | at most 1.5 mV | 1.02 mV | ff_hot, sample 10 | met |
+| offset before calibration, sigma (reported) | | 3.62 to 3.84 mV | | reported |
+| offset before calibration, mean of the samples (reported) | | -0.39, -0.63, -0.83 mV | ss_cold, tt, ff_hot | reported |
+| offset before calibration without mismatch (reported) | | -0.28, -0.53, -0.78 mV | ss_cold, tt, ff_hot | reported |
+| nearer end of the bank's reach beyond zero, every sample (project row) | at least 0 | 7.9 mV | ss_cold, sample 2 | met |
+| decision time, 1 mV beyond the trip, full bank | at most 10 ns | 8.44 ns | ss_cold | met |
+| power-down release to first valid code | at most 4 us | 3.01 us | ff_hot | met |
+| power-down supply and reference current | at most 2 uA | 0.685 uA | ff_hot | met |
+| total power at 1 MS/s, sequencer by library estimate | at most 140 uW | 137.5 uW | tt | met |
+| largest voltage across a bootstrap-switch device (project row) | at most 1.98 V | 2.07 V | ff_hot | open: listed |
 | sequencer testbench failures | 0 | 0 | | met |
+| offset drift with the code held from 27 C (stretch) | at most 2.3 mV | 2.34 mV | tt, sample 17 | missed, expected |
 | SNDR near Nyquist (model), at least 55 dB, stretch 58 dB | | | | open: model not built |
 | model against transistors, eight DC inputs | at most 1 LSB | | | open: model not built |
 | routed sequencer slack and violations | | | | open: flow not built |
-| offset drift with the code held from 27 C (stretch) | at most 2.3 mV | | | open: bench not built |
 
-In the same run the code error grows with the input at every corner. The ±0.15 V inputs read
-0.5 LSB from their ideal codes, and the ±1.05 V inputs 3.5 to 6.5 LSB (6.5 LSB at -1.05 V,
-ff_hot). That is the pattern of the gain error that the top-plate parasitic gives, though the
-run does not separate it from offset. The sequencer's share of the total power, 99 uW in the
-same run, is OpenSTA's estimate with the comparator outputs toggling every clock cycle and all
-other activity propagated by OpenSTA. Every open item, with its reason, is listed in
-signoff/pending.
+`signoff run signoff/comparator.toml` in the same CI run signs off the drawn comparator alone:
+DRC (KLayout deck and Magic), LVS against spice/comparator.spice, the capacitance extraction
+and decision_time on it, 8.44 ns at ss_cold, 3.93 ns at tt and 2.53 ns at ff_hot, with its
+planted layout fault caught by LVS. On the schematic alone, without wiring, the comparator
+decides in 5.36 ns at ss_cold (`signoff sim signoff/bhasar.toml decision --schematic`).
+
+The mismatch row of the whole converter was taken from the adc bench in that run; the
+configuration now takes it from one conversion of 1.05 V (benches/conversion.spice), to keep
+CI within its time.
+
+**Calibration coverage** (scripts/coverage.py on the same run's offset samples, extracted
+comparator): the bank corrects raw offsets from -(trip at code 63 - raw) to +(raw - trip at
+code 0); the coverage is the distance from the mean raw offset to each end, in sigma.
+
+| Corner | Samples | Raw sigma | Raw mean | Coverage, positive / negative side |
+|---|---|---|---|---|
+| ss_cold | 20 (CI) | 3.62 mV | -0.39 mV | 4.24 / 4.17 sigma |
+| ss_cold | 40 (seed 2) | 2.83 mV | +0.26 mV | 5.17 / 5.55 sigma |
+| ss_cold | 60 pooled | 3.10 mV | +0.05 mV | 4.80 / 5.00 sigma |
+| tt | 20 (CI) | 3.71 mV | -0.63 mV | 6.51 / 6.79 sigma |
+| ff_hot | 20 (CI) | 3.84 mV | -0.83 mV | 9.56 / 10.6 sigma |
+
+The held-out run is `signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 40 --seed 2`
+on the same design. At ss_cold the CI's samples give less than the 4.5 sigma aimed at; the item
+is listed in signoff/pending. The residual of every sample lies between minus one step and
+zero: the wake-up search truncates rather than rounds, which is also listed.
+
+**Drift**: with the code held from a calibration at 27 C, the offset at -40 or 125 C reaches
+2.34 mV in the worst of 20 samples at tt (0.47 mV in the best), over the 2.3 mV stretch row, as
+the plan expected: the bank's correction follows the pair's Veff, which moves with
+temperature. A background calibration is the cure; the row gates nothing.
+
+**Bootstrap stress**: at ff_hot a full-scale step between samples puts 2.07 V for 15.5 ns of
+each 2 us frame of the stress bench on the switch's internal timing nodes, which the boost
+edge lifts about 90 mV above the 1.98 V supply; the sampling device's gate stays within 1.98 V
+of the top plate and the input. tt gives 1.94 V and ss_cold 1.89 V. It is listed.
+
+In the same run the code error grows with the input at every corner, as before: the ±0.15 V
+inputs read 0.5 to 1.5 LSB from their ideal codes, and the ±1.05 V inputs 4.5 to 8.5 LSB. That
+is the pattern of the gain error that the top-plate parasitic gives, though the run does not
+separate it from offset. Total power rose from 125.1 to 137.5 uW at tt with the drawn
+comparator, the dn lead buffers and the slower bootstrap edge (analog supply 33.5 uW, reference
+5.0 uW, sequencer 99 uW by OpenSTA's estimate), leaving 1.8% to the row; the sequencer's clock
+gating is the next logic work. `.ci/run` took 39.5 minutes in that run, over its 30 minute aim,
+with two other simulations on the machine. Every open item, with its reason, is listed in
+signoff/pending; the crossings of the ranges are recorded in doc/crossings.rst.
+
+![comparator layout](doc/comparator_layout.png)
+
+The comparator's layout (24.4 um by 143.3 um, layout/comparator.tcl): from the bottom, the clock
+driver, input short switch and set-reset latch; the lvt input pair in an ABBA row with shorted
+dummies in its p-tap ring; the clock switches, reset devices and the latch, mirror-symmetric
+about the centre; the precharge devices and latch pfets; the two banks interleaved in one
+point-symmetric array of 5 rows by 13 unit pairs with edge dummies, in its n-tap ring; the bank
+control inverters at the top.
 
 ## Ports
 
