@@ -30,7 +30,8 @@ powers the macro down.
 ## Results
 
 The table is signoff's spec table from `signoff run signoff/bhasar.toml`, as run by `.ci/run` on
-a clean clone of commit b8beb79. The comparator is simulated from its drawn layout, extracted
+clean clones of commits b8beb79 and 5dd6f4b, which gave the same figures except the mismatch row
+(see below). The comparator is simulated from its drawn layout, extracted
 with capacitance only by signoff; the bootstrap switches, the arrays and the sequencer are
 simulated from their schematics (the sequencer as synthesised kit cells where a bench needs
 it), with estimated wire loads. Worst figure over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and
@@ -40,7 +41,7 @@ ff_hot (1.98 V, 125 C), with 20 fixed-seed mismatch samples a corner for the off
 |---|---|---|---|---|
 | code error, eight DC inputs, tt | at most 16 LSB | 5.5 LSB | tt | met |
 | code error, eight DC inputs, every corner | at most 16 LSB | 8.5 LSB | ff_hot | met |
-| code error with mismatch, three samples at tt (project row) | at most 16 LSB | 6.5 LSB | tt, sample 3 | met |
+| code error with mismatch, three samples at tt (project row, 5dd6f4b: one conversion of 1.05 V) | at most 16 LSB | 6.5 LSB | tt, sample 2 | met |
 | comparator input-referred noise at 125 C (estimate from .noise) | at most 0.6 mV | 0.151 mV | ss_cold | met |
 | offset after calibration, every sample | at most 1.5 mV | 1.02 mV | ff_hot, sample 10 | met |
 | offset before calibration, sigma (reported) | | 3.62 to 3.84 mV | | reported |
@@ -64,9 +65,9 @@ and decision_time on it, 8.44 ns at ss_cold, 3.93 ns at tt and 2.53 ns at ff_hot
 planted layout fault caught by LVS. On the schematic alone, without wiring, the comparator
 decides in 5.36 ns at ss_cold (`signoff sim signoff/bhasar.toml decision --schematic`).
 
-The mismatch row of the whole converter was taken from the adc bench in that run; the
-configuration now takes it from one conversion of 1.05 V (benches/conversion.spice), to keep
-CI within its time.
+At b8beb79 the mismatch row of the whole converter came from the adc bench (eight inputs,
+6.5 LSB at tt sample 3); from 5dd6f4b it comes from one conversion of 1.05 V
+(benches/conversion.spice), 6.5 LSB at tt sample 2, to keep CI within its time.
 
 **Calibration coverage** (scripts/coverage.py on the same run's offset samples, extracted
 comparator): the bank corrects raw offsets from -(trip at code 63 - raw) to +(raw - trip at
@@ -101,8 +102,9 @@ is the pattern of the gain error that the top-plate parasitic gives, though the 
 separate it from offset. Total power rose from 125.1 to 137.5 uW at tt with the drawn
 comparator, the dn lead buffers and the slower bootstrap edge (analog supply 33.5 uW, reference
 5.0 uW, sequencer 99 uW by OpenSTA's estimate), leaving 1.8% to the row; the sequencer's clock
-gating is the next logic work. `.ci/run` took 39.5 minutes in that run, over its 30 minute aim,
-with two other simulations on the machine. Every open item, with its reason, is listed in
+gating is the next logic work. `.ci/run` took 26.8 minutes on 8 cores at 5dd6f4b, ending
+SIGNOFF OPEN for bhasar (every failing item listed) and SIGNOFF PASS for the comparator; at
+b8beb79 it took 39.5 minutes with two other simulations on the machine. Every open item, with its reason, is listed in
 signoff/pending; the crossings of the ranges are recorded in doc/crossings.rst.
 
 ![comparator layout](doc/comparator_layout.png)
