@@ -5,7 +5,7 @@ COSIM := build/cosim/sequencer_cosim.vvp build/cosim/offset_cosim.vvp build/cosi
 SEQUENCER := build/sequencer/sequencer_syn.v build/sequencer/sequencer.spice
 LAYOUT := build/layout/comparator.gds
 
-.PHONY: all run check crossings clean
+.PHONY: all run check crossings sndr drift flow gate-level layout plot datasheet-plots clean
 
 all: spice/cdac.spice $(COSIM) $(SEQUENCER) $(LAYOUT)
 
@@ -46,12 +46,43 @@ run: all
 crossings: all
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
+# the sequencer through the kit's OpenROAD flow, then its bench on the routed netlist with the
+# slow corner's extracted delays
+ROUTED := build/flow/results/sky130hd/sequencer/base/6_final.v
+flow: $(ROUTED)
+
+$(ROUTED): rtl/sequencer.sv flow/route.sh
+	sh flow/route.sh build/flow
+
+gate-level: $(ROUTED)
+	sh tb/run_gate_level.sh build/flow build/gate_level
+
+# long records of the model, outside CI, recorded in doc/ with their command and commit:
+# the model bench at every corner, then long spectra over many CDAC mismatch draws
+sndr: all
+	signoff sim signoff/bhasar.toml model --out build/records/model
+	$(PYTHON) -m model.records sndr --run build/records/model --out doc/sndr.rst
+
+# the comparator's nominal offset deck at -40, 27 and 125 C, then many mismatch samples
+drift: all
+	signoff sim signoff/bhasar.toml offset --corner tt --samples 0 --at temp=-40,27,125 --out build/records/drift_offset
+	signoff sim signoff/bhasar.toml noise --corner tt --at temp=27 --out build/records/drift_noise
+	$(PYTHON) -m model.records drift --run build/records/drift_offset --noise-run build/records/drift_noise --out doc/drift.rst
+
+# every configuration at once, each into its own log, printed when all have ended
 check: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/check; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 # the comparator's layout; Magic ends well even when its script fails, so the GDS must exist
-.PHONY: layout plot
 layout: $(LAYOUT)
 
 $(LAYOUT): layout/comparator.tcl
@@ -64,6 +95,13 @@ plot: doc/comparator_layout.png
 
 doc/comparator_layout.png: $(LAYOUT) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# the datasheet's plots from a recorded run folder, with matplotlib in $(PYTHON_EXE)
+RUN ?= build/signoff/bhasar
+PLOTS ?= offset wakeup spectrum
+LABEL ?= $(RUN)
+datasheet-plots:
+	$(PYTHON_EXE) scripts/datasheet_plots.py --run $(RUN) --only $(PLOTS) --label "$(LABEL)"
 
 clean:
 	rm -rf build

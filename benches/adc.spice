@@ -32,8 +32,29 @@ rinn inn_source inn 1k
 .include benches/output_loads.spice
 
 .control
-save pd valid ready data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
+save pd valid ready data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 comp_clk cal0 cal1 cal2 cal3 cal4 cal5
 tran 0.5n 10.6u
+
+* wake-up waveform to 4.6 us, resampled every 10 ns to keep the file small
+set tranplot = $curplot
+setplot new
+let time = vector(461)*10n
+setscale time
+let pd = interpolate({$tranplot}.v(pd))
+let ready = interpolate({$tranplot}.v(ready))
+let valid = interpolate({$tranplot}.v(valid))
+let comp_clk = interpolate({$tranplot}.v(comp_clk))
+let cal0 = interpolate({$tranplot}.v(cal0))
+let cal1 = interpolate({$tranplot}.v(cal1))
+let cal2 = interpolate({$tranplot}.v(cal2))
+let cal3 = interpolate({$tranplot}.v(cal3))
+let cal4 = interpolate({$tranplot}.v(cal4))
+let cal5 = interpolate({$tranplot}.v(cal5))
+set wr_singlescale wr_vecnames
+wrdata wakeup.txt pd ready valid comp_clk cal0 cal1 cal2 cal3 cal4 cal5
+unset wr_singlescale wr_vecnames
+setplot $tranplot
+
 let supply = @vlevel[dc]
 let half = supply/2
 let lsb = 2.4/1024

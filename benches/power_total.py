@@ -1,25 +1,13 @@
 import os
-import re
 import subprocess
 import sys
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def read_figure(text, name):
-    """The one value printed as 'name = number' in a simulator or STA log."""
-    lines = [line for line in text.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
-    if len(lines) != 1:
-        raise ValueError(f"{name}: expected one line, found {len(lines)}")
-    match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*({NUMBER})\s*", lines[0])
-    if not match:
-        raise ValueError(f"{name}: unreadable line {lines[0]!r}")
-    return float(match.group(1))
-
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.measure import read_figures  # noqa: E402
 
 def total_power(deck_log, sta_log):
-    macro = read_figure(deck_log, "macro_uw")
-    sequencer = read_figure(sta_log, "sequencer_uw")
+    macro = read_figures(deck_log, ["macro_uw"])["macro_uw"]
+    sequencer = read_figures(sta_log, ["sequencer_uw"])["sequencer_uw"]
     if macro <= 0 or sequencer <= 0:
         raise ValueError(f"power must be positive: macro {macro}, sequencer {sequencer}")
     return sequencer, macro + sequencer

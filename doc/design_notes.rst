@@ -227,3 +227,12 @@ remaining 2.07 V is on the switch's internal timing nodes (sample_late, drop, re
 ground, which rise about 90 mV above the 1.98 V supply as the boost edge couples into them
 through the kick and release devices; the boost capacitor's top side reaches 2.01 V over its
 gate driver. It stays listed in signoff/pending with its figure and duration.
+
+Comparator clock glitched on the routed netlist
+-----------------------------------------------
+
+comp_clk was the clock anded with comp_enable, a falling-edge register. On the routed netlist
+with slow-corner delays (tb/run_gate_level.sh) comp_enable rose before the clock's falling edge
+reached the and gate through the tree, so each search group and frame began with a 1.5 ns pulse:
+the bench counted 24 search votes for 18 and 11 decisions a frame for 10. comp_clk now comes from
+the kit's clock-gate cell, whose latch holds comp_enable through the high phase.

@@ -134,9 +134,14 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
    * - 16
      - The sequencer's library estimate is 82% of the power.
      - moderate
-     - Open: clock gating of the registers that change rarely is the next logic work. The
-       row is met meanwhile (125.1 uW at tt, schematic, before the drawn comparator).
-     - total_power; listed in signoff/pending
+     - Thirteen kit clock gates (sky130_fd_sc_hd__dlclkp_1): the wake-up and search
+       registers are clocked only while they work, data once a frame, each weight's pair
+       twice a frame, and comp_clk comes from a gate too; resets that did nothing went. The
+       library estimate fell from 99.05 to 33.70 uW and the total at tt from 137.5 to
+       72.2 uW (power bench at tt with the clock-gated RTL). The gates' enables are stated to
+       OpenSTA from the schedule (flow/power.tcl), since it finds no activity on the frame
+       counter; the counter's own switching is left out of both estimates.
+     - total_power
    * - 17
      - dec_p and dec_n drove only a bench bridge; the CDAC's dn inputs drove the largest
        weight's 43 um of driver gate straight from the logic.

@@ -22,6 +22,34 @@ if {[catch {
     set_power_activity -input_ports [get_ports pd] -activity 0 -duty 0
     set_power_activity -input_ports [get_ports {dec_p dec_n}] -activity 1 -duty 0.5 -clock clk
 
+    # The clock gates' enables decode the frame counter, in which OpenSTA finds no activity of
+    # its own, so that it would take every gate as closed. They are stated from the schedule of
+    # steady conversion, in transitions a clock cycle: the wake and search gates stay closed;
+    # data's gate opens for one cycle in 16, and each weight's for two (its clear in cycle 0,
+    # its decision in a later one), each opening a pulse of one cycle; the comparator's gate
+    # opens for the ten cycles of the decisions.
+    set gates 0
+    foreach cell [get_cells *] {
+        if {[get_property $cell ref_name] ne "sky130_fd_sc_hd__dlclkp_1"} continue
+        set name [get_full_name $cell]
+        set gate [get_pins -of_objects $cell -filter "lib_pin_name == GATE"]
+        if {[regexp {^(wake|search)_gate\.} $name]} {
+            set_power_activity -pins $gate -activity 0 -duty 0 -clock clk
+        } elseif {[regexp {^comparator_gate\.} $name]} {
+            set_power_activity -pins $gate -activity [expr {2 / 16.0}] -duty [expr {10 / 16.0}] -clock clk
+        } elseif {[regexp {^data_gate\.} $name]} {
+            set_power_activity -pins $gate -activity [expr {2 / 16.0}] -duty [expr {1 / 16.0}] -clock clk
+        } elseif {[regexp {^weight\[[0-8]\]\.gate\.} $name]} {
+            set_power_activity -pins $gate -activity [expr {4 / 16.0}] -duty [expr {2 / 16.0}] -clock clk
+        } else {
+            error "clock gate $name has no stated enable activity"
+        }
+        incr gates
+    }
+    if {$gates != 13} {
+        error "expected 13 clock gates, found $gates"
+    }
+
     with_output_to_variable report { report_power -digits 6 }
 } message]} {
     fail $message

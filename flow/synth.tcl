@@ -10,8 +10,9 @@ foreach pattern {*lpflow* *probe* *clkdlybuf* *dlygate* *dlymetal*} {
     lappend dont_use -dont_use $pattern
 }
 
-# elaborate
-read_slang rtl/sequencer.sv
+# elaborate; SYNTHESIS takes the kit's clock-gate cell, known from its Liberty as a black box
+read_liberty -lib -ignore_miss_func $liberty
+read_slang -D SYNTHESIS rtl/sequencer.sv
 hierarchy -check -top sequencer
 synth -flatten -top sequencer
 opt_clean -purge

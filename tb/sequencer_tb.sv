@@ -7,7 +7,16 @@ module sequencer_tb;
     localparam real CAL_STEP    = 1.0e-3;
     localparam int  WAKE_LIMIT  = 64;
     localparam int  CYCLE_LIMIT = 20000;
-    localparam real SLACK       = 0.002;
+    // Timing windows. In RTL an output changes in the time step of its clock edge: SLACK is the
+    // window for edges that must coincide, SETTLE zero. On a netlist with routed delays each output
+    // follows its edge by its own path: SLACK then spans those delays and their skew, and the checks
+    // that read outputs together, or just after an edge, wait SETTLE for them to settle.
+    parameter  real SLACK       = 0.002;
+    parameter  real SETTLE      = 0.0;
+    localparam real PROBE       = 0.001 + SETTLE;
+    // valid is polled 1 ns after the edge, and on a netlist once the checks that the edge's
+    // outputs start have read them, since the next step may power down
+    localparam real POLL        = SETTLE > 0.0 ? 1.0 + SLACK + PROBE : 1.0;
 
     logic       clk = 1'b0;
     logic       pd;
@@ -220,8 +229,11 @@ module sequencer_tb;
             check($realtime - short_rise < 32 * PERIOD + SLACK, "search ends within 32 cycles");
 
     always @(trim, short)
-        if (watch)
+        if (watch) begin
+            if (SETTLE > 0.0)
+                #(SETTLE);
             check(!trim || short, "trim only during the search");
+        end
 
     always @(posedge comp_clk)
         if (watch)
@@ -236,16 +248,18 @@ module sequencer_tb;
 
     always @(dn_p, dn_n, up_p, up_n)
         if (watch) begin
-            check(up_n === dn_p && up_p === dn_n && (dn_p & dn_n) === 9'd0, "dac sides complementary");
             if (pd === 1'b0)
                 check(same_time($realtime, last_edge), "dac changes on clock edges only");
+            if (SETTLE > 0.0)
+                #(SETTLE);
+            check(up_n === dn_p && up_p === dn_n && (dn_p & dn_n) === 9'd0, "dac sides complementary");
         end
 
     always @(clk) begin
-        #0.001;
+        #(PROBE);
         if (watch && pd === 1'b0 && {dn_p, dn_n} !== dac_previous) begin
             if (clk)
-                check({dn_p, dn_n} === 18'd0 && sample && same_time($realtime - 0.001, sample_rise),
+                check({dn_p, dn_n} === 18'd0 && sample && same_time($realtime - PROBE, sample_rise),
                       "dac returns to sampling state at frame start");
             else
                 check((dn_p | dn_n) === ((dac_previous[17:9] | dac_previous[8:0]) >> 1 | 9'h100)
@@ -258,7 +272,7 @@ module sequencer_tb;
 
     always @(sample, dn_p, dn_n)
         if (watch && sample) begin
-            #0.001;
+            #(PROBE);
             check({dn_p, dn_n} === 18'd0, "bottom plates in sampling state while sampling");
         end
 
@@ -283,14 +297,14 @@ module sequencer_tb;
 
     always @(data)
         if (watch && pd === 1'b0) begin
-            #0.001;
-            check(valid === 1'b1 && same_time($realtime - 0.001, valid_rise), "data changes with valid only");
+            #(PROBE);
+            check(valid === 1'b1 && same_time($realtime - PROBE, valid_rise), "data changes with valid only");
         end
 
     always @(posedge ready)
         if (watch) begin
-            #0.001;
-            check(valid === 1'b1 && same_time($realtime - 0.001, valid_rise) && samples_since_wake == 2,
+            #(PROBE);
+            check(valid === 1'b1 && same_time($realtime - PROBE, valid_rise) && samples_since_wake == 2,
                   "ready rises with the first valid");
         end
 
@@ -312,7 +326,7 @@ module sequencer_tb;
         while (!seen && waited < limit) begin
             @(posedge clk);
             waited++;
-            #1;
+            #(POLL);
             seen = valid === 1'b1;
         end
     endtask
@@ -383,7 +397,7 @@ module sequencer_tb;
         repeat (3) @(posedge clk);
         #10;
         pd = 1'b1;
-        #1;
+        #(1.0 + SETTLE);
         watch = 1'b1;
         expect_reset_state("after power-down from unknown");
         repeat (8) @(posedge clk);
@@ -418,7 +432,7 @@ module sequencer_tb;
         #20;
         check(!sample && !short && (dn_p | dn_n) !== 9'd0, "abort lands in the decisions");
         pd = 1'b1;
-        #1;
+        #(1.0 + SETTLE);
         expect_reset_state("right after power-down mid-conversion");
         repeat (20) @(posedge clk);
         expect_reset_state("held after the abort");
@@ -436,7 +450,7 @@ module sequencer_tb;
         #40;
         check(trim === 1'b1 && cal !== 6'd32, "abort lands in the search");
         pd = 1'b1;
-        #1;
+        #(1.0 + SETTLE);
         expect_reset_state("right after power-down mid-search");
         wake(21.4e-3, 10.0);
         expect_calibrated(21.4e-3);
@@ -444,7 +458,7 @@ module sequencer_tb;
         repeat (40) @(posedge clk);
 
         pd = 1'b1;
-        #1;
+        #(1.0 + SETTLE);
         check(unknown_events == 0, $sformatf("no unknown output after reset, saw %0d", unknown_events));
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

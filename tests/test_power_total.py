@@ -4,7 +4,12 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from power_total import read_figure, total_power  # noqa: E402
+from power_total import read_figures, total_power  # noqa: E402
+
+
+def read_figure(text, name):
+    return read_figures(text, [name])[name]
+
 
 DECK = "analog_uw = 38.5\nreference_uw = 11.5\nmacro_uw = 50\n"
 

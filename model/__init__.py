@@ -1,0 +1,1 @@
+"""The bhasar converter model, its block simulations and its measurements."""

@@ -1,0 +1,129 @@
+"""The bhasar converter as its equations.
+
+Each side's array holds 1024 half-units Cu of cap_mim_m3_1: a dummy of two and, for each of
+the nine weights k, two halves of 2^k. Its top plate also carries a parasitic Cp (the off
+switch, the comparator's input, the route), so the sampled charge sits on Ctot = Ct + Cp.
+Switching one half of weight k between vss and vref moves the top plate by
+
+    step_k = vref * C_half_k / Ctot,
+
+which the CDAC block simulation measures directly, settling and reference included. The
+input is sampled onto Ctot as it is, so the DAC's full scale shrinks by Ct/Ctot against
+the input's: that is the converter's gain error.
+
+A conversion makes ten decisions on the top-plate difference
+
+    v = v_sample + n_kTC - sum of the steps switched so far,   decision = v + n_i > trip,
+
+with the comparator's input-referred noise n_i (rms noise_v) fresh at each decision, the
+sampled kT/C noise n_kTC (rms sqrt(2 k T / Ctot), both sides), and trip the calibrated
+residual offset. A high decision i (dec_p wins) moves the p side's vref half of weight
+9 - i to vss and the n side's vss half to vref, lowering v by both steps; a low one moves
+the other two halves, raising v. The code holds the decisions from the first, its MSB.
+
+CDAC mismatch follows the kit's law for cap_mim_m3_1: a relative sigma of 0.47 % over the
+square root of the area in um2, here the 1.5 um x 1.5 um half-unit's 2.25 um2, so a half
+of 2^k units has sigma 0.313 % / sqrt(2^k).
+"""
+
+from dataclasses import dataclass, field, replace
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+WEIGHTS = 9
+HALF_UNITS = 1024
+UNIT_AREA_UM2 = 1.5 * 1.5
+MIM_MISMATCH_PCT_UM = 0.47
+UNIT_SIGMA = MIM_MISMATCH_PCT_UM / 100 / math.sqrt(UNIT_AREA_UM2)
+DUMMY_HALF_UNITS = 2
+FULL_SCALE_V = 2.4
+LSB_V = FULL_SCALE_V / 1024
+
+
+@dataclass(frozen=True)
+class Side:
+    """One array: the top-plate step of each weight's two halves, and its capacitances."""
+    step_dn_v: tuple      # vref half of weight k to vss: top plate falls by this
+    step_up_v: tuple      # vss half of weight k to vref: top plate rises by this
+    unit_f: float         # one half-unit Cu at this corner
+    total_f: float        # Ctot = Ct + Cp
+
+    @property
+    def array_f(self):
+        return HALF_UNITS * self.unit_f
+
+    @property
+    def parasitic_f(self):
+        return self.total_f - self.array_f
+
+    @property
+    def gain(self):
+        """Ct / Ctot: the DAC's steps against the sampled input."""
+        return self.array_f / self.total_f
+
+    def mismatched(self, rng):
+        """This array with each half's capacitance drawn by the kit's mismatch law; the
+        parasitic and the reference that each step holds stay as simulated."""
+        sizes = 2.0 ** np.arange(WEIGHTS)
+        dn = sizes * (1 + UNIT_SIGMA / np.sqrt(sizes) * rng.standard_normal(WEIGHTS))
+        up = sizes * (1 + UNIT_SIGMA / np.sqrt(sizes) * rng.standard_normal(WEIGHTS))
+        dummy = DUMMY_HALF_UNITS * (1 + UNIT_SIGMA / math.sqrt(DUMMY_HALF_UNITS) * rng.standard_normal())
+        array = (dn.sum() + up.sum() + dummy) * self.unit_f
+        total = self.parasitic_f + array
+        scale = self.total_f / total
+        return replace(self,
+                       step_dn_v=tuple(np.asarray(self.step_dn_v) * dn / sizes * scale),
+                       step_up_v=tuple(np.asarray(self.step_up_v) * up / sizes * scale),
+                       total_f=total)
+
+
+@dataclass(frozen=True)
+class Converter:
+    p: Side
+    n: Side
+    noise_v: float        # comparator's input-referred noise, rms
+    trip_v: float         # calibrated residual: the input difference where decisions turn high
+    temp_c: float
+
+    @property
+    def ktc_v(self):
+        """Sampled kT/C noise of the differential input, rms."""
+        kelvin = self.temp_c + 273.15
+        return math.sqrt(BOLTZMANN * kelvin * (1 / self.p.total_f + 1 / self.n.total_f))
+
+    @property
+    def full_scale_v(self):
+        """The input difference that the nine weights' steps span, each way."""
+        high = sum(self.p.step_dn_v) + sum(self.n.step_up_v)
+        low = sum(self.p.step_up_v) + sum(self.n.step_dn_v)
+        return (high + low) / 2 * 1024 / 1022
+
+    def mismatched(self, rng):
+        return replace(self, p=self.p.mismatched(rng), n=self.n.mismatched(rng))
+
+    def convert(self, inputs, rng=None):
+        """Codes of the input differences; noise only when given a random generator."""
+        v = np.array(inputs, dtype=float, ndmin=1)
+        if rng is not None:
+            v = v + self.ktc_v * rng.standard_normal(v.shape)
+        code = np.zeros(v.shape, dtype=int)
+        high_step = np.asarray(self.p.step_dn_v) + np.asarray(self.n.step_up_v)
+        low_step = np.asarray(self.p.step_up_v) + np.asarray(self.n.step_dn_v)
+        for i in range(1, 11):
+            noise = self.noise_v * rng.standard_normal(v.shape) if rng is not None else 0.0
+            decision = v + noise > self.trip_v
+            code += decision.astype(int) << (10 - i)
+            if i < 10:
+                k = 9 - i
+                v = np.where(decision, v - high_step[k], v + low_step[k])
+        return code
+
+
+def coherent_sine(count, cycles, amplitude_v, phase=0.3):
+    """Input differences of a coherent sine, `cycles` periods in `count` samples."""
+    if math.gcd(count, cycles) != 1:
+        raise ValueError("a coherent record needs cycles prime to the sample count")
+    t = np.arange(count)
+    return amplitude_v * np.sin(2 * math.pi * cycles * t / count + phase)
