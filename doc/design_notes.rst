@@ -236,3 +236,18 @@ with slow-corner delays (tb/run_gate_level.sh) comp_enable rose before the clock
 reached the and gate through the tree, so each search group and frame began with a 1.5 ns pulse:
 the bench counted 24 search votes for 18 and 11 decisions a frame for 10. comp_clk now comes from
 the kit's clock-gate cell, whose latch holds comp_enable through the high phase.
+
+Calibration code behind a clock gate lost its first bit in the drift bench
+--------------------------------------------------------------------------
+
+With the calibration code behind the search's clock gate, the clean-clone CI run of 747cea8
+gave 8.22 mV on the drift stretch row (2.34 mV before): the drift bench, whose sequencer runs in
+Verilator through d_cosim, ended every wake-up at code 31, dropping the first bit whatever the
+offset (sample 2 wants 41, the nominal comparator 32). Icarus, the offset bench, the RTL bench
+and the gate-level bench with the kit's cell models all gave the right codes. Giving the votes a
+reset changed nothing; clocking the code from the inverted clock with an enable, its votes still
+gated, gave code 32 at the nominal corner and 28 and 41 in samples 1 and 2 in the drift bench, as
+the offset bench does (`signoff sim signoff/bhasar.toml drift --corner tt --samples 2`). The gate's latch and the code's
+asynchronous reset together are where Verilator's order differs; the cause inside Verilator was
+not isolated. The code now takes the clock with an enable, which costs 9.3 uW in the library
+estimate (43.0 uW for the sequencer, over the 40 uW aimed at).

@@ -56,8 +56,8 @@ module sequencer (
 
     // Clocks. pd stops the clock; the registers that change rarely sit behind clock gates,
     // since a clocked flip-flop costs about 0.7 uW at 16 MHz even when its output holds:
-    // the wake-up registers run only until the first frame, the search registers only in
-    // the search, data and ready once a frame, and each weight's pair twice a frame.
+    // the wake-up registers run only until the first frame, the search's votes only in the
+    // search, data and ready once a frame, and each weight's pair twice a frame.
     // The falling-edge gates take the inverted clock, whose rising edge is the falling one.
     logic clk_gated;
     logic clk_inverted;
@@ -192,10 +192,13 @@ module sequencer (
             default: ;
         endcase
 
-    always_ff @(posedge clk_search or negedge rst_n)
+    // the code takes the clock with an enable, not the gate: behind the gate, with its
+    // asynchronous reset, the drift bench's Verilator cosimulation dropped the first bit
+    // whatever the votes (design notes)
+    always_ff @(posedge clk_inverted or negedge rst_n)
         if (!rst_n)
             cal <= 6'd32;
-        else if (count[1:0] == 2'd3)
+        else if (search && count[1:0] == 2'd3)
             cal <= (majority ? cal : cal & ~cal_bit) | cal_bit >> 1;
 
     // falling edge in a frame: each weight's pair is cleared in cycle 0 and set by its
