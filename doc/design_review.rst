@@ -134,11 +134,12 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
    * - 16
      - The sequencer's library estimate is 82% of the power.
      - moderate
-     - Thirteen kit clock gates (sky130_fd_sc_hd__dlclkp_1): the wake-up and search
-       registers are clocked only while they work, data once a frame, each weight's pair
+     - Thirteen kit clock gates (sky130_fd_sc_hd__dlclkp_1): the wake-up registers and the
+       search's votes are clocked only while they work, data once a frame, each weight's pair
        twice a frame, and comp_clk comes from a gate too; resets that did nothing went. The
-       library estimate fell from 99.05 to 33.70 uW and the total at tt from 137.5 to
-       72.2 uW (power bench at tt with the clock-gated RTL). The gates' enables are stated to
+       calibration code takes the clock with an enable (design notes). The library estimate
+       fell from 99.05 to 43.0 uW, over the 40 uW aimed at, and the total at tt from 137.5
+       to 81.5 uW (clean-clone CI run of 8b06a5e). The gates' enables are stated to
        OpenSTA from the schedule (flow/power.tcl), since it finds no activity on the frame
        counter; the counter's own switching is left out of both estimates.
      - total_power

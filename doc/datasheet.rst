@@ -1,0 +1,665 @@
+bhasar 10-bit 1 MS/s SAR ADC
+============================
+
+bhasar is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro in SKY130.
+It runs from 1.62 to 1.98 V over -40 to 125 C and converts a ±1.2 V differential input at a
+0.6 V common mode against an external 1.2 V reference. One LSB is 2.34 mV. The macro has no
+static bias current, so in power-down it draws only leakage. Every wake-up from power-down runs a
+foreground calibration of the comparator's offset before the first conversion.
+
+Each input is sampled onto the top plate of its own capacitor array by a bootstrapped switch. A
+dynamic comparator resolves one bit per clock cycle, and a synchronous sequencer runs sixteen
+cycles of the 16 MHz clock per conversion. The comparator's pre-amplifier integrates on an
+nfet_01v8_lvt pair and drives a pseudo-differential latch. Two 6-bit banks of MOS capacitors on
+the pre-amplifier outputs trim its offset, and the sequencer sets them by a
+successive-approximation search at wake-up with the comparator's inputs shorted.
+
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up case
+applies to it.
+
+Block diagram
+-------------
+
+::
+
+   inp --[bootstrap switch]-- top_p --+---------------------+
+                                      |                     |   +-------------+
+                                [array, p side]             +---| comparator  |--- dec_p
+                                 vref   vss                     |  pre-amp    |--- dec_n
+                                [array, n side]             +---|  latch      |
+                                      |                     |   |  cal banks  |
+   inn --[bootstrap switch]-- top_n --+---------------------+   +-------------+
+                                                                  ^ comp_clk, short, trim, cal[5:0]
+   clk, pd --> [sequencer] -- sample, dn/up (4 x 9) --------------+
+                           \-- data[9:0], valid, ready
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - bootstrap switch
+     - one per side, samples the input onto the array's top plate for 3.5 clock cycles a frame
+   * - array
+     - one per side, nine binary weights split into halves with their own drivers from vref and
+       vss, about 5.6 pF in total at typical and 4.4 pF at the low capacitor corner
+   * - comparator
+     - clock driver, input short switch, dynamic pre-amplifier, latch, set-reset output latch and
+       the two calibration banks
+   * - sequencer
+     - conversion schedule, wake-up schedule, calibration search, reset synchroniser and clock
+       gate, synthesised to sky130_fd_sc_hd cells
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 58
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdda
+     - supply
+     - 1.62 to 1.98 V
+     - comparator, switches, array drivers
+   * - vddd
+     - supply
+     - 1.62 to 1.98 V
+     - sequencer
+   * - vss
+     - ground
+     - 0 V
+     - common ground
+   * - vref
+     - input
+     - 1.2 V
+     - array reference, no on-chip buffer
+   * - inp, inn
+     - input
+     - 0 to 1.2 V
+     - differential input at 0.6 V common mode
+   * - clk
+     - input
+     - vddd
+     - 16 MHz, 50% duty
+   * - pd
+     - input
+     - vddd
+     - power-down when high, asynchronous. Must be held high from the start of every power-up
+       until both supplies are in range
+   * - data[9:0]
+     - output
+     - vddd
+     - offset-binary code, 512 at zero input
+   * - valid
+     - output
+     - vddd
+     - high for one clock cycle when data changes
+   * - ready
+     - output
+     - vddd
+     - high once calibration is done and conversions run
+
+Supply, reference and input
+---------------------------
+
+vdda and vddd are separate pins with a common vss, each from 1.62 to 1.98 V. The benches of the
+whole converter feed each supply from one source through 1 ohm and ramp it from 0 V to its level
+in 200 ns with pd already high. The supply current is the charge taken at each clock edge, because no block has a
+static bias.
+
+vref has no buffer on the macro, so the arrays take their switching charge straight from the
+pin at every decision. Every bench that converts models the reference as follows, and only this
+network has been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Element
+     - Value in the benches
+   * - reference source
+     - 1.2 V through 10 ohm
+   * - package decoupling
+     - 100 nF at the package, after the 10 ohm
+   * - bond wire to the vref pin
+     - 1 nH and 1 ohm
+   * - on-macro routing (estimated)
+     - 2 ohm and 200 fF to the arrays
+
+With this network the largest weight's bottom plates settle within 1.17 mV (half an LSB) in
+5.6 ns at ss_cold, inside the 31 ns low phase in which the weights switch (driver_settling in
+the crossings record, run at b8beb79 on the schematics of the array and its drivers). The
+reference draws 5.0 uW at tt and 1 MS/s, about 4.2 uA on average (clean-clone CI run of
+8b06a5e).
+
+Each input side is a sampling switch into one array. The benches drive each side from its
+source through 1 kohm, with 20 fF of estimated wire at the pin. Tracking lasts 3.5 clock cycles
+(219 ns) a frame, and with that source the sampled value settles within 1 uV of the input at
+0.05, 0.6 and 1.15 V (switch_settling in the crossings record, run at b8beb79 on the schematics
+of one switch and one array side). The wake-up samples the input and then shorts the
+comparator's inputs at the sampled common mode, so the calibration is made at the common mode
+that the input has when pd falls. Every bench holds the inputs at 0.6 V common mode through the
+wake-up.
+
+The benches drive clk with a 16 MHz square wave of 1 ns edges through 50 ohm with 10 fF at the
+pin, drive pd through 50 ohm with 10 fF, and load each digital output with 10 fF.
+
+Conversion timing
+-----------------
+
+A conversion takes sixteen cycles of clk, so the sample rate is the clock frequency over 16
+(1 MS/s at 16 MHz). Cycles are counted from the rising clock edge that starts the frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cycle
+     - Action
+   * - 0 to 3
+     - sample is high and the arrays track the input. The bottom plates return to their sampling
+       state in cycle 0. sample falls at the falling clock edge within cycle 3, which is the
+       sampling instant
+   * - 4 to 13
+     - decisions 1 to 10, one comp_clk pulse in each clock high phase. Each decision is read at
+       the falling edge and the next weight switches in the low phase
+   * - 14
+     - data and valid change at the rising edge
+   * - 15
+     - spare
+
+The code appears 10.5 cycles (656 ns at 16 MHz) after the sampling instant. data holds for the
+whole frame until the rising edge of the next cycle 14, and valid is high for cycle 14 alone, so
+data can be taken at the rising edge that ends valid or at any time before the next valid. The
+adc bench reads data 10 ns after each rising edge of valid.
+
+Power-up, power-down and wake-up
+--------------------------------
+
+The sequencer has no power-on reset, and pd high is its only reset. pd must be high from the
+start of every power-up until both supplies are in range, and then be released. A macro whose pd
+is tied low powers up in an arbitrary state, possibly uncalibrated and with ready high.
+
+While pd is high the sequencer is held in reset, clk is gated at the macro's input, the
+comparator sits in its reset phase, the sampling switches are open and the bottom plates hold
+their sampling state. data reads 512, and valid and ready are low. clk may keep running, as it
+does in the powerdown bench. Raising pd at any time aborts a conversion or a calibration in
+progress.
+
+When pd falls, a two-stage synchroniser releases the reset at the second rising clock edge. The
+wake-up then runs this schedule, in cycles after the reset release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cycle
+     - Action
+   * - 0 to 3
+     - start-up, cal[5:0] at 32, comparator idle
+   * - 4 to 5
+     - sample high, both arrays take the input
+   * - 6 to 7
+     - sample low, the arrays hold
+   * - 8 to 31
+     - short and trim high, calibration search from cal[5] down to cal[0], four cycles a bit.
+       The first cycle settles the trial code, and three comparator decisions follow. Their
+       majority keeps or clears the bit at the falling edge of the fourth cycle
+   * - 32
+     - short and trim low. cal[5:0] holds its result until the next power-down
+   * - 33 to 48
+     - the first conversion, frame cycles 0 to 15. data, valid and ready change together at
+       frame cycle 14 (cycle 47)
+
+The first valid code therefore comes at the 49th rising clock edge after pd falls, 48 clock
+cycles plus the time from the release to the first rising edge, that is 3.00 to 3.06 us at
+16 MHz. The adc bench, which releases pd 10 ns before a rising edge, measures 3.01 us at every
+corner (clean-clone CI run of 8b06a5e, extracted comparator, schematic elsewhere), against the
+specification's limit of 4 us. The calibration runs only at wake-up, so pulsing pd is the way to
+calibrate again, for example after a change of temperature (see Drift).
+
+.. image:: wakeup.png
+   :alt: pd, the calibration code, comp_clk, ready and valid from release to the second conversion
+
+The plot shows pd, the calibration code cal[5:0] read from its six lines, comp_clk, ready and
+valid from the adc bench at tt in the clean-clone CI run of 8b06a5e (its wakeup.txt, every
+10 ns; extracted comparator, schematic elsewhere). The search ends at code 33.
+
+Electrical characteristics
+--------------------------
+
+The corners are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 40
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - resistors and capacitors high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 125 C
+     - resistors and capacitors low
+
+Every figure below is from ``signoff run signoff/bhasar.toml`` in the clean-clone CI run of
+8b06a5e. Each bench simulates the comparator as extracted from its layout by Magic, with
+capacitance only, and the bootstrap switches, the arrays and the sequencer as schematics with
+estimated wire loads (extracted comparator, schematic elsewhere). signoff's spec table prints
+these rows as "on the schematic". Where a bench needs the sequencer, it is cosimulated from
+its RTL, except in the powerdown bench, which simulates it as the synthesised kit cells. Offset rows use 20 fixed-seed
+mismatch samples at each corner.
+
+.. list-table:: Clean-clone CI run of 8b06a5e, extracted comparator, schematic elsewhere
+   :header-rows: 1
+   :widths: 36 14 12 12 12 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - largest code error, eight DC inputs
+     - at most 16
+     - 5.5
+     - 5.5
+     - 8.5
+     - LSB
+   * - gain error, codes at ±1.05 V (see Gain error)
+     -
+     - +1.23
+     - +1.12
+     - +1.67
+     - percent
+   * - largest code error with mismatch, one conversion of 1.05 V, three samples
+     - at most 16
+     - 6.5
+     -
+     -
+     - LSB
+   * - comparator input-referred noise at 125 C, estimate from .noise
+     - at most 0.6
+     - 0.150
+     - 0.151
+     - 0.151
+     - mV rms
+   * - comparator offset before calibration, sigma
+     - reported
+     - 3.71
+     - 3.62
+     - 3.84
+     - mV
+   * - comparator offset before calibration, mean of the samples
+     - reported
+     - -0.63
+     - -0.39
+     - -0.83
+     - mV
+   * - comparator offset before calibration without mismatch
+     - reported
+     - -0.53
+     - -0.28
+     - -0.78
+     - mV
+   * - comparator offset after calibration, worst sample
+     - at most 1.5
+     - 0.79
+     - 0.59
+     - 1.02
+     - mV
+   * - calibration step, over the samples
+     -
+     - 0.75 to 0.81
+     - 0.44 to 0.50
+     - 1.19 to 1.31
+     - mV
+   * - nearer end of the bank's reach beyond zero input, worst sample
+     - at least 0
+     - 17.4
+     - 7.9
+     - 30.6
+     - mV
+   * - decision time, 1 mV beyond the trip, full bank
+     - at most 10
+     - 3.93
+     - 8.44
+     - 2.53
+     - ns
+   * - power-down release to first valid code
+     - at most 4
+     - 3.011
+     - 3.011
+     - 3.011
+     - us
+   * - power-down current, supplies and vref
+     - at most 2
+     - 0.141
+     - 0.123
+     - 0.876
+     - uA
+   * - total power at 1 MS/s, sequencer by library estimate
+     - at most 140
+     - 81.5
+     -
+     -
+     - uW
+   * - largest voltage across a bootstrap switch device, full-scale steps
+     - at most 1.98
+     - 1.94
+     - 1.89
+     - 2.07
+     - V
+
+The noise row runs each corner's process and supply at 125 C. ngspice's devices are silent in
+transient, so the comparator's noise is an estimate from .noise at the pre-amplifier's
+mid-integration point over its integration bandwidth. The mismatch conversion row includes the
+mismatch of the arrays and the comparator and was run at tt alone. The total power at tt is
+33.5 uW from the analog supply, 5.0 uW from vref and 43.0 uW for the sequencer by
+OpenSTA's estimate from the kit's Liberty, with each clock gate's enable activity stated from the
+schedule (flow/power.tcl); OpenSTA finds no activity on the frame counter, so the counter's own
+switching is not in the estimate. The bootstrap switch row is missed at ff_hot, where a full-scale
+step puts 2.07 V for 15.5 ns of each 2 us frame of the stress bench on the switch's internal
+timing nodes. The sampling device's gate stays within 1.98 V of the top plate and the input.
+The sequencer's self-checking testbench and reset test in Icarus ran with no failure in the same
+run, on the RTL and on the routed netlist with the slow corner's delays.
+
+.. list-table:: Model and routed sequencer, clean-clone CI run of 8b06a5e
+   :header-rows: 1
+   :widths: 36 14 12 12 12 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - SNDR near Nyquist (497.8 kHz, -0.5 dBFS), model, lowest of 8 CDAC mismatch draws
+     - at least 55
+     - 61.30
+     - 61.45
+     - 61.04
+     - dB
+   * - SFDR, model, lowest of the same draws
+     -
+     - 79.5
+     - 82.5
+     - 77.0
+     - dB
+   * - largest code difference, model against transistors, eight DC inputs
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - LSB
+   * - routed sequencer, worst setup slack over ss_n40C_1v60 and ff_n40C_1v95, 5% derate
+     - at least 0
+     - 14.62
+     -
+     -
+     - ns
+   * - routed sequencer, worst hold slack over the same corners
+     - at least 0
+     - 0.136
+     -
+     -
+     - ns
+   * - routed sequencer, routing DRC and antenna violations
+     - 0
+     - 0
+     -
+     -
+     -
+
+Model
+-----
+
+The SNDR rows are judged on a Python model of the converter (model/converter.py), whose
+parameters come from block simulations that its bench runs at the same corner: each weight's
+top-plate step and the top plate's total capacitance from the analog top level with its
+sequencer lines driven by the deck, one half-unit's value from the kit's capacitor model, and
+the comparator's calibrated residual and noise estimate from the offset and noise decks. It
+holds the gain that the top-plate parasitic gives, kT/C, the comparator's noise at each
+decision and the SAR search; CDAC mismatch is drawn by the kit's law for cap_mim_m3_1 (0.47%
+over the square root of the area in um2) with fixed seeds. It has no sampling distortion and
+no reference or driver settling beyond what the simulated steps hold, so its SNDR is an upper
+bound of the transistors'. The same bench converts the adc bench's eight DC inputs on
+transistors and compares the codes.
+
+.. list-table:: Model parameters from the block simulations, clean-clone CI run of 8b06a5e
+   :header-rows: 1
+
+   * - Corner
+     - half-unit Cu (fF)
+     - Cp, p and n side (fF)
+     - Ct/(Ct+Cp)
+     - kT/C (mV rms)
+     - comparator noise at the corner's temperature (mV rms)
+     - calibrated residual (mV)
+   * - tt
+     - 5.444
+     - 73.3, 74.8
+     - 0.9870
+     - 0.038
+     - 0.112
+     - -0.539
+   * - ss_cold
+     - 6.790
+     - 73.2, 75.2
+     - 0.9896
+     - 0.030
+     - 0.083
+     - -0.332
+   * - ff_hot
+     - 4.304
+     - 73.1, 74.4
+     - 0.9837
+     - 0.050
+     - 0.151
+     - -0.464
+
+.. image:: model_spectrum.png
+   :alt: the model's near-Nyquist spectrum at tt
+
+The model's spectrum at tt for its lowest-SNDR mismatch draw, 4096 points, from the model
+bench's spectrum.csv in the same run. The long record (doc/sndr.rst, 16384 points, 200 draws a
+corner) gives an SNDR of 60.84 dB at the lowest (ff_hot; 61.12 at tt, 61.33 at ss_cold) and an SFDR of at least 74.8 dB.
+
+Gain error
+----------
+
+The top-plate parasitic of each array attenuates the weights' steps but not the sampled input,
+so the full scale is vref times Ct/(Ct + Cp) and codes lie farther from mid-scale than the ideal
+±1.2 V transfer gives. The adc bench's eight DC inputs show it. Their code error grows with the
+input, from 0.5 to 1.5 LSB at ±0.15 V to 4.5 to 8.5 LSB at ±1.05 V.
+
+The gain error is read from the two codes at ±1.05 V. The ideal span between them is 2.1 V, or
+896 LSB, and the gain error is the measured span over 896, less one. The offset is the mean of
+the two codes less 511.5, the ideal mid-point. Each code is one conversion, quantised to 1 LSB,
+so the reading resolves the gain to about ±0.1% and the offset to about ±0.5 LSB. A straight-line
+fit to all eight codes gives the same picture, +1.29, +1.09 and +1.66% with offsets of 0.1 to
+0.8 LSB and no code more than 0.8 LSB from the line. The run does not separate the parasitic from
+other causes of gain error.
+
+.. list-table:: Clean-clone CI run of 8b06a5e, adc bench, extracted comparator, schematic elsewhere
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Code at +1.05 V
+     - Code at -1.05 V
+     - Span (LSB)
+     - Gain error
+     - Offset (LSB)
+     - Full scale
+   * - ideal
+     - 959 or 960
+     - 63 or 64
+     - 896
+     -
+     -
+     - ±1.200 V
+   * - tt
+     - 965
+     - 58
+     - 907
+     - +1.23%
+     - 0.0
+     - ±1.185 V
+   * - ss_cold
+     - 965
+     - 59
+     - 906
+     - +1.12%
+     - +0.5
+     - ±1.187 V
+   * - ff_hot
+     - 968
+     - 57
+     - 911
+     - +1.67%
+     - +1.0
+     - ±1.180 V
+
+The full scale is 1.2 V over one plus the gain error. An input beyond it reads 0 or 1023.
+
+Offset calibration
+------------------
+
+At wake-up the sequencer shorts the comparator's inputs and searches the calibration code that
+balances the banks, with the trim input loading one extra bank unit on the n side during the
+search. The code is held until the next power-down. The offset bench reads the offset before
+calibration as the trip point at code 32, and the offset after calibration as the trip point at
+the code that the wake-up search left, from a slow input ramp in conversion mode.
+
+.. image:: offset_calibration.png
+   :alt: comparator offset of 20 mismatch samples at each corner before and after calibration
+
+Comparator offset of each fixed-seed mismatch sample before calibration (offset.raw_mv) and the
+magnitude of its offset after calibration (offset.residual_mv), from the clean-clone CI run of
+8b06a5e (extracted comparator, schematic elsewhere). The worst sample after calibration is
+1.02 mV, at ff_hot, against the specification's limit of 1.5 mV.
+
+The residual of every sample lies between about minus one calibration step and zero (the signed trip
+points are -0.79 to -0.10 mV at tt, -0.59 to -0.02 mV at ss_cold and -1.02 to +0.09 mV at
+ff_hot). The search therefore truncates rather than rounds, although the forced trips show the
+trim moving the trip down by half a step. The cause has not been found.
+
+The bank corrects raw offsets between the trip points at codes 0 and 63. The coverage on each
+side is the distance from the mean raw offset to that end of the reach, in sigma of the raw
+offset (scripts/coverage.py).
+
+.. list-table:: Calibration coverage, extracted comparator
+   :header-rows: 1
+   :widths: 14 34 14 14 24
+
+   * - Corner
+     - Samples and run
+     - Raw sigma
+     - Raw mean
+     - Coverage, positive / negative side
+   * - ss_cold
+     - 20, clean-clone CI run of 8b06a5e
+     - 3.62 mV
+     - -0.39 mV
+     - 4.24 / 4.17 sigma
+   * - ss_cold
+     - 40, seed 2, held-out run on the same design,
+       ``signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 40 --seed 2``
+     - 2.83 mV
+     - +0.26 mV
+     - 5.17 / 5.55 sigma
+   * - ss_cold
+     - 60, the two pooled
+     - 3.10 mV
+     - +0.05 mV
+     - 4.80 / 5.00 sigma
+   * - tt
+     - 20, clean-clone CI run of 8b06a5e
+     - 3.71 mV
+     - -0.63 mV
+     - 6.51 / 6.79 sigma
+   * - ff_hot
+     - 20, clean-clone CI run of 8b06a5e
+     - 3.84 mV
+     - -0.83 mV
+     - 9.56 / 10.6 sigma
+
+At ss_cold the CI run's samples give 4.17 sigma on the negative side, under the 4.5 sigma that
+the design aims at. A part whose raw offset lies beyond the bank's reach is left at code 0 or 63
+with the rest of its offset uncorrected.
+
+Drift
+-----
+
+The calibration code is held from the wake-up, so the offset moves with temperature after it.
+The drift bench calibrates at 27 C and then holds the code at -40 C and at 125 C. At tt the largest offset over the two temperatures is 2.34 mV in the worst of 20 fixed-seed samples (sample 17), 1.03 mV in the median sample and 0.47 mV in the best (clean-clone CI run of 8b06a5e, extracted comparator, schematic elsewhere), over the 2.3 mV stretch row, as the plan expected.
+The bank's correction follows the input pair's Veff, which moves with temperature, while the
+threshold mismatch that it cancels does not. The model's record (doc/drift.rst: the comparator's
+nominal parameters from the offset deck at the three temperatures, 5000 input-pair mismatch
+samples) gives the worse of -40 and 125 C over 2.3 mV in 3.3% of the samples, 2.12 mV at the 95th percentile and 4.18 mV at the largest. An application that needs the calibrated offset over a wide
+temperature change must pulse pd to calibrate again.
+
+Layout
+------
+
+Only the comparator is drawn (24.4 um by 143.3 um, layout/comparator.tcl), with a
+common-centroid input pair and interleaved banks. It passed DRC (the KLayout deck and Magic)
+and LVS against spice/comparator.spice in ``signoff run signoff/comparator.toml`` of the
+clean-clone CI run of 8b06a5e. The macro's outline, pin placement and the layout of the
+other blocks do not exist yet.
+
+Not characterised
+-----------------
+
+The following were not run, and no figure in this manual covers them.
+
+- Full linearity (INL and DNL) on transistors or with the model. The transistor benches convert
+  eight DC inputs.
+- SNDR on transistors. The specification's SNDR rows are judged on the model, which has no
+  sampling distortion or reference settling of its own.
+- Noise in transient. ngspice's devices are silent in transient, and the comparator's noise is
+  only the .noise estimate above.
+- Total power at ss_cold and ff_hot. The specification sets it at tt. The sequencer's share is
+  a library estimate without the frame counter's own switching.
+- The sequencer's cells' timing checks in the gate-level bench (Icarus skips them; the flow's
+  timing analysis covers setup and hold), and the routed sequencer's LVS, which the flow's
+  `make lvs` does not run as installed.
+- Mismatch of the whole converter beyond three samples at tt and one conversion of 1.05 V.
+- Extraction with resistance, and extraction of any block other than the comparator.
+- A reference network, input source impedance, input common mode, clock frequency or duty cycle
+  other than the benches' (see Supply, reference and input), and the shortest pd pulse that
+  resets the sequencer. Every bench holds pd high for at least 100 ns.
+
+These figures were run and are not met, and each stands in signoff/pending:
+
+- the bootstrap switch's largest device voltage at ff_hot, 2.07 V against 1.98 V;
+- the calibration coverage at ss_cold, 4.17 sigma against the 4.5 sigma aimed at;
+- the calibration search, which truncates where the design rounds;
+- the largest weight's driver settling at ss_cold, 5.6 ns against the design's 5 ns budget,
+  inside the 31 ns low phase.
+
+The offset drift stretch row is missed, 2.34 mV against 2.3 mV; it gates nothing. The sequencer's library estimate is 43.0 uW, over the 40 uW aimed at by the clock gating,
+since the calibration code takes the clock with an enable (doc/design_notes.rst). The planted
+latch_tail_length fault is not caught by decision_time (9.59 ns at ss_cold with the faulty
+latch tail) and is listed. The benches work around two tool limits listed there, ngspice's
+Icarus shim, which loses events on output vectors wider than 32 bits, and the kit's cell
+netlists, which give no junction geometry.
