@@ -139,7 +139,7 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
        twice a frame, and comp_clk comes from a gate too; resets that did nothing went. The
        calibration code takes the clock with an enable (design notes). The library estimate
        fell from 99.05 to 43.0 uW, over the 40 uW aimed at, and the total at tt from 137.5
-       to 81.5 uW (clean-clone CI run of 8b06a5e). The gates' enables are stated to
+       to 81.5 uW (clean-clone CI runs of 5dd6f4b and 8b06a5e). The gates' enables are stated to
        OpenSTA from the schedule (flow/power.tcl), since it finds no activity on the frame
        counter; the counter's own switching is left out of both estimates.
      - total_power

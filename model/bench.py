@@ -30,7 +30,7 @@ def amplitude_v(level_dbfs=LEVEL_DBFS):
 
 
 def record(converter, seed, count=RECORD, cycles=CYCLES):
-    """Codes of the coherent sine, with the converter's noise drawn from a fixed seed."""
+    """Codes of the coherent sine at LEVEL_DBFS, the converter's noise drawn from a fixed seed."""
     rng = np.random.default_rng(seed)
     return converter.convert(coherent_sine(count, cycles, amplitude_v()), rng)
 
@@ -80,12 +80,7 @@ def main():
 
     params = {
         "corner": os.environ.get("SIGNOFF_CORNER"),
-        "temp_c": converter.temp_c,
-        "noise_v": converter.noise_v,
-        "trip_v": converter.trip_v,
-        "sides": {name: {"step_dn_v": list(side.step_dn_v), "step_up_v": list(side.step_up_v),
-                         "unit_f": side.unit_f, "total_f": side.total_f}
-                  for name, side in (("p", converter.p), ("n", converter.n))},
+        **converter.params(),
         "inputs_v": inputs, "transistor_codes": transistor_codes,
         "model_codes": [int(code) for code in model_codes],
         "sndr_db": {str(result[2]): result[0] for result in results},

@@ -103,6 +103,21 @@ class Converter:
     def mismatched(self, rng):
         return replace(self, p=self.p.mismatched(rng), n=self.n.mismatched(rng))
 
+    def params(self):
+        """The parameters as plain numbers, the form of the model bench's params.json."""
+        return {"temp_c": self.temp_c, "noise_v": self.noise_v, "trip_v": self.trip_v,
+                "sides": {name: {"step_dn_v": list(side.step_dn_v), "step_up_v": list(side.step_up_v),
+                                 "unit_f": side.unit_f, "total_f": side.total_f}
+                          for name, side in (("p", self.p), ("n", self.n))}}
+
+    @classmethod
+    def from_params(cls, params):
+        sides = {name: Side(step_dn_v=tuple(side["step_dn_v"]), step_up_v=tuple(side["step_up_v"]),
+                            unit_f=side["unit_f"], total_f=side["total_f"])
+                 for name, side in params["sides"].items()}
+        return cls(p=sides["p"], n=sides["n"], noise_v=params["noise_v"], trip_v=params["trip_v"],
+                   temp_c=params["temp_c"])
+
     def convert(self, inputs, rng=None):
         """Codes of the input differences; noise only when given a random generator."""
         v = np.array(inputs, dtype=float, ndmin=1)

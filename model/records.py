@@ -23,13 +23,13 @@ import sys
 
 import numpy as np
 
-from model.converter import Converter, Side, coherent_sine
+from model.bench import LEVEL_DBFS, record
+from model.converter import Converter
 from model.measure import calibration_step, enob_bits, read_figures, sfdr_db, sndr_db
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LONG_RECORD = 16384
 LONG_CYCLES = 8191          # prime, 499.94 kHz at 1 MS/s
-LEVEL_DBFS = -0.5
 DRAWS = 200
 
 # input pair: two 8 um2 nfet_01v8_lvt devices (spice/comparator.spice), the kit's threshold
@@ -64,32 +64,22 @@ def header(title, command, runs):
     return lines + [""]
 
 
-def converter_from(params):
-    sides = {name: Side(step_dn_v=tuple(side["step_dn_v"]), step_up_v=tuple(side["step_up_v"]),
-                        unit_f=side["unit_f"], total_f=side["total_f"])
-             for name, side in params["sides"].items()}
-    return Converter(p=sides["p"], n=sides["n"], noise_v=params["noise_v"],
-                     trip_v=params["trip_v"], temp_c=params["temp_c"])
-
-
 def sndr_record(run, out):
     """SNDR, SFDR and ENOB over the mismatch draws at each corner of a model run."""
-    amplitude = 1.2 * 10 ** (LEVEL_DBFS / 20)
-    sine = coherent_sine(LONG_RECORD, LONG_CYCLES, amplitude)
     runs, rows, histogram, failures = [], [], {}, []
     for corner in CORNERS:
         path = os.path.join(run, "spec", "model", corner, "params.json")
         runs.append(path)
         try:
             with open(path) as handle:
-                converter = converter_from(json.load(handle))
+                converter = Converter.from_params(json.load(handle))
         except (OSError, KeyError, ValueError) as error:
             failures.append(f"{corner}: {path} could not be read ({error})")
             continue
         sndr, sfdr = [], []
         for seed in range(1, DRAWS + 1):
             drawn = converter.mismatched(np.random.default_rng(seed))
-            codes = drawn.convert(sine, np.random.default_rng(100000 + seed))
+            codes = record(drawn, 100000 + seed, LONG_RECORD, LONG_CYCLES)
             sndr.append(sndr_db(codes, LONG_CYCLES))
             sfdr.append(sfdr_db(codes, LONG_CYCLES))
         enob = [enob_bits(value) for value in sndr]

@@ -143,6 +143,14 @@ def pyplot():
     return plt
 
 
+def save(plt, figure, png, label):
+    """Lay the figure out above its footer, which names the run, and write it."""
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, label)
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def footer(figure, label):
     figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=6, color="0.4")
 
@@ -165,10 +173,7 @@ def plot_offset(samples, png, label):
         axes.set_xlabel("mismatch sample")
         axes.set_xticks([1, 5, 10, 15, 20])
         axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, label)
-    figure.savefig(png)
-    plt.close(figure)
+    save(plt, figure, png, label)
 
 
 def plot_wakeup(columns, events, png, label):
@@ -197,10 +202,7 @@ def plot_wakeup(columns, events, png, label):
                    ha="right", va="center", fontsize=7)
     logic.set_xlabel("time (us)")
     logic.set_xlim(0, time[-1])
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, label)
-    figure.savefig(png)
-    plt.close(figure)
+    save(plt, figure, png, label)
 
 
 def plot_spectrum(frequency, power, png, label):
@@ -210,10 +212,7 @@ def plot_spectrum(frequency, power, png, label):
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("power (dBFS)")
     axes.set_xlim(0, frequency[-1] / 1e3)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, label)
-    figure.savefig(png)
-    plt.close(figure)
+    save(plt, figure, png, label)
 
 
 def main():

@@ -127,12 +127,12 @@ edge lifts about 90 mV above the 1.98 V supply; the sampling device's gate stays
 of the top plate and the input. tt gives 1.94 V and ss_cold 1.89 V. It is listed.
 
 **Power**: the sequencer's clock gates (thirteen sky130_fd_sc_hd__dlclkp_1) took its library
-estimate from 99.05 uW to 43.0 uW, over the 40 uW aimed at, since the calibration code takes the
+estimate from 99.05 uW (CI run of 5dd6f4b) to 43.0 uW, over the 40 uW aimed at, since the calibration code takes the
 clock with an enable after its gate failed in the drift bench's Verilator cosimulation
 (doc/design_notes.rst); the total at tt is 81.5 uW, of which the analog supply and the
 reference take the rest. OpenSTA is told each gate's enable activity from the schedule
 (flow/power.tcl), since it finds no activity on the frame counter; the counter's own switching
-is left out of the estimate. The power-down current at ff_hot rose from 0.685 to 0.876 uA with the
+is left out of the estimate. The power-down current at ff_hot rose from 0.685 uA (CI run of 5dd6f4b) to 0.876 uA with the
 gates' cells.
 
 `.ci/run` took 29.0 minutes on 8 cores at 8b06a5e, ending SIGNOFF OPEN for bhasar (every
