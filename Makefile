@@ -1,11 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-COSIM := build/cosim/sequencer_cosim.vvp build/cosim/offset_cosim.vvp build/cosim/drift_cosim.so
+COSIM := build/cosim/sequencer_cosim.vvp build/cosim/offset_cosim.vvp build/cosim/kick_cosim.vvp build/cosim/drift_cosim.so
 SEQUENCER := build/sequencer/sequencer_syn.v build/sequencer/sequencer.spice
 LAYOUT := build/layout/comparator.gds
 
-.PHONY: all run check crossings sndr drift flow gate-level layout plot datasheet-plots clean
+.PHONY: all run check crossings sndr sndr-transistors drift flow gate-level layout plot datasheet-plots clean
 
 all: spice/cdac.spice $(COSIM) $(SEQUENCER) $(LAYOUT)
 
@@ -17,6 +17,10 @@ build/cosim/sequencer_cosim.vvp: rtl/sequencer.sv benches/cosim/sequencer_cosim.
 	iverilog -g2012 -o $@ $^
 
 build/cosim/offset_cosim.vvp: rtl/sequencer.sv benches/cosim/offset_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+build/cosim/kick_cosim.vvp: rtl/sequencer.sv benches/cosim/kick_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
@@ -62,6 +66,17 @@ gate-level: $(ROUTED)
 sndr: all
 	signoff sim signoff/bhasar.toml model --out build/records/model
 	$(PYTHON) -m model.records sndr --run build/records/model --out doc/sndr.rst
+
+# the whole converter on transistors on a 128-point record at each corner, beside the model
+SNDR_TRANSISTORS := build/records/sndr_transistors
+sndr-transistors: all
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	    SNDR_RECORD=128 signoff sim signoff/bhasar.toml sndr_transistors --corner $$corner \
+	        --out $(SNDR_TRANSISTORS)/$$corner || status=1; \
+	done; \
+	$(PYTHON_EXE) -m model.records sndr_transistors --run $(SNDR_TRANSISTORS) \
+	    --out doc/sndr_transistors.rst --plot doc/sndr_transistors_spectrum.png && exit $$status
 
 # the comparator's nominal offset deck at -40, 27 and 125 C, then many mismatch samples
 drift: all

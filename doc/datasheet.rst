@@ -135,7 +135,7 @@ With this network the largest weight's bottom plates settle within 1.17 mV (half
 5.6 ns at ss_cold, inside the 31 ns low phase in which the weights switch (driver_settling in
 the crossings record, run at b8beb79 on the schematics of the array and its drivers). The
 reference draws 5.0 uW at tt and 1 MS/s, about 4.2 uA on average (clean-clone CI run of
-8b06a5e).
+ce52aad).
 
 Each input side is a sampling switch into one array. The benches drive each side from its
 source through 1 kohm, with 20 fF of estimated wire at the pin. Tracking lasts 3.5 clock cycles
@@ -219,7 +219,7 @@ wake-up then runs this schedule, in cycles after the reset release.
 The first valid code therefore comes at the 49th rising clock edge after pd falls, 48 clock
 cycles plus the time from the release to the first rising edge, that is 3.00 to 3.06 us at
 16 MHz. The adc bench, which releases pd 10 ns before a rising edge, measures 3.01 us at every
-corner (clean-clone CI run of 8b06a5e, extracted comparator, schematic elsewhere), against the
+corner (clean-clone CI run of ce52aad, extracted comparator, schematic elsewhere), against the
 specification's limit of 4 us. The calibration runs only at wake-up, so pulsing pd is the way to
 calibrate again, for example after a change of temperature (see Drift).
 
@@ -227,8 +227,8 @@ calibrate again, for example after a change of temperature (see Drift).
    :alt: pd, the calibration code, comp_clk, ready and valid from release to the second conversion
 
 The plot shows pd, the calibration code cal[5:0] read from its six lines, comp_clk, ready and
-valid from the adc bench at tt in the clean-clone CI run of 8b06a5e (its wakeup.txt, every
-10 ns; extracted comparator, schematic elsewhere). The search ends at code 33.
+valid from the adc bench at tt in the clean-clone CI run of ce52aad (its wakeup.txt, every
+10 ns; extracted comparator, schematic elsewhere). The search ends at code 31.
 
 Electrical characteristics
 --------------------------
@@ -261,14 +261,14 @@ The corners are the specification's.
      - resistors and capacitors low
 
 Every figure below is from ``signoff run signoff/bhasar.toml`` in the clean-clone CI run of
-8b06a5e. Each bench simulates the comparator as extracted from its layout by Magic, with
+ce52aad. Each bench simulates the comparator as extracted from its layout by Magic, with
 capacitance only, and the bootstrap switches, the arrays and the sequencer as schematics with
 estimated wire loads (extracted comparator, schematic elsewhere). signoff's spec table prints
 these rows as "on the schematic". Where a bench needs the sequencer, it is cosimulated from
 its RTL, except in the powerdown bench, which simulates it as the synthesised kit cells. Offset rows use 20 fixed-seed
 mismatch samples at each corner.
 
-.. list-table:: Clean-clone CI run of 8b06a5e, extracted comparator, schematic elsewhere
+.. list-table:: Clean-clone CI run of ce52aad, extracted comparator, schematic elsewhere
    :header-rows: 1
    :widths: 36 14 12 12 12 14
 
@@ -280,13 +280,13 @@ mismatch samples at each corner.
      - Unit
    * - largest code error, eight DC inputs
      - at most 16
+     - 6.5
      - 5.5
-     - 5.5
-     - 8.5
+     - 7.5
      - LSB
    * - gain error, codes at ±1.05 V (see Gain error)
      -
-     - +1.23
+     - +1.45
      - +1.12
      - +1.67
      - percent
@@ -298,67 +298,73 @@ mismatch samples at each corner.
      - LSB
    * - comparator input-referred noise at 125 C, estimate from .noise
      - at most 0.6
-     - 0.150
-     - 0.151
-     - 0.151
+     - 0.147
+     - 0.148
+     - 0.145
      - mV rms
    * - comparator offset before calibration, sigma
      - reported
-     - 3.71
-     - 3.62
-     - 3.84
+     - 3.20
+     - 3.20
+     - 3.25
      - mV
    * - comparator offset before calibration, mean of the samples
      - reported
-     - -0.63
-     - -0.39
-     - -0.83
+     - +0.71
+     - +0.58
+     - +0.85
      - mV
    * - comparator offset before calibration without mismatch
      - reported
-     - -0.53
-     - -0.28
-     - -0.78
+     - +0.66
+     - +0.47
+     - +0.91
      - mV
    * - comparator offset after calibration, worst sample
      - at most 1.5
-     - 0.79
-     - 0.59
-     - 1.02
+     - 0.39
+     - 0.25
+     - 0.62
      - mV
    * - calibration step, over the samples
      -
      - 0.75 to 0.81
      - 0.44 to 0.50
-     - 1.19 to 1.31
+     - 1.19 to 1.25
      - mV
    * - nearer end of the bank's reach beyond zero input, worst sample
      - at least 0
-     - 17.4
-     - 7.9
-     - 30.6
+     - 16.6
+     - 8.4
+     - 28.9
      - mV
    * - decision time, 1 mV beyond the trip, full bank
      - at most 10
-     - 3.93
-     - 8.44
-     - 2.53
+     - 3.88
+     - 8.34
+     - 2.49
      - ns
    * - power-down release to first valid code
      - at most 4
      - 3.011
      - 3.011
-     - 3.011
+     - 3.012
      - us
    * - power-down current, supplies and vref
      - at most 2
-     - 0.141
+     - 0.139
      - 0.123
-     - 0.876
+     - 0.874
+     - uA
+   * - the same, with junction geometry on the sequencer's kit cells
+     - at most 2
+     - 0.150
+     - 0.132
+     - 0.864
      - uA
    * - total power at 1 MS/s, sequencer by library estimate
      - at most 140
-     - 81.5
+     - 81.4
      -
      -
      - uW
@@ -373,7 +379,7 @@ The noise row runs each corner's process and supply at 125 C. ngspice's devices 
 transient, so the comparator's noise is an estimate from .noise at the pre-amplifier's
 mid-integration point over its integration bandwidth. The mismatch conversion row includes the
 mismatch of the arrays and the comparator and was run at tt alone. The total power at tt is
-33.5 uW from the analog supply, 5.0 uW from vref and 43.0 uW for the sequencer by
+33.4 uW from the analog supply, 5.0 uW from vref and 43.0 uW for the sequencer by
 OpenSTA's estimate from the kit's Liberty, with each clock gate's enable activity stated from the
 schedule (flow/power.tcl); OpenSTA finds no activity on the frame counter, so the counter's own
 switching is not in the estimate. The bootstrap switch row is missed at ff_hot, where a full-scale
@@ -382,7 +388,7 @@ timing nodes. The sampling device's gate stays within 1.98 V of the top plate an
 The sequencer's self-checking testbench and reset test in Icarus ran with no failure in the same
 run, on the RTL and on the routed netlist with the slow corner's delays.
 
-.. list-table:: Model and routed sequencer, clean-clone CI run of 8b06a5e
+.. list-table:: Model and routed sequencer, clean-clone CI run of ce52aad
    :header-rows: 1
    :widths: 36 14 12 12 12 14
 
@@ -394,15 +400,15 @@ run, on the RTL and on the routed netlist with the slow corner's delays.
      - Unit
    * - SNDR near Nyquist (497.8 kHz, -0.5 dBFS), model, lowest of 8 CDAC mismatch draws
      - at least 55
-     - 61.30
-     - 61.45
-     - 61.04
+     - 61.22
+     - 61.44
+     - 61.08
      - dB
    * - SFDR, model, lowest of the same draws
      -
-     - 79.5
-     - 82.5
-     - 77.0
+     - 79.9
+     - 82.2
+     - 77.6
      - dB
    * - largest code difference, model against transistors, eight DC inputs
      - at most 1
@@ -436,15 +442,17 @@ The SNDR rows are judged on a Python model of the converter (model/converter.py)
 parameters come from block simulations that its bench runs at the same corner: each weight's
 top-plate step and the top plate's total capacitance from the analog top level with its
 sequencer lines driven by the deck, one half-unit's value from the kit's capacitor model, and
-the comparator's calibrated residual and noise estimate from the offset and noise decks. It
-holds the gain that the top-plate parasitic gives, kT/C, the comparator's noise at each
-decision and the SAR search; CDAC mismatch is drawn by the kit's law for cap_mim_m3_1 (0.47%
-over the square root of the area in um2) with fixed seeds. It has no sampling distortion and
-no reference or driver settling beyond what the simulated steps hold, so its SNDR is an upper
-bound of the transistors'. The same bench converts the adc bench's eight DC inputs on
-transistors and compares the codes.
+the comparator's calibrated residual and noise estimate from the offset and noise decks, and
+the comparator's kick on the floating top plates after a changed and after a repeated decision
+from the kick deck. It holds the gain that the top-plate parasitic gives, kT/C, the
+comparator's noise and kick at each decision and the SAR search; CDAC mismatch is drawn by the
+kit's law for cap_mim_m3_1 (0.47% over the square root of the area in um2) with fixed seeds. It
+has no sampling distortion and no reference or driver settling beyond what the simulated steps
+hold. The same bench converts the adc bench's eight DC inputs on transistors and compares the
+codes. The kick after a changed decision is -0.006, -0.002 and -0.008 mV at tt, ss_cold and
+ff_hot in the same run, which moves no code.
 
-.. list-table:: Model parameters from the block simulations, clean-clone CI run of 8b06a5e
+.. list-table:: Model parameters from the block simulations, clean-clone CI run of ce52aad
    :header-rows: 1
 
    * - Corner
@@ -455,33 +463,92 @@ transistors and compares the codes.
      - comparator noise at the corner's temperature (mV rms)
      - calibrated residual (mV)
    * - tt
-     - 5.444
-     - 73.3, 74.8
-     - 0.9870
+     - 5.446
+     - 79.2, 78.3
+     - 0.9860
      - 0.038
-     - 0.112
-     - -0.539
+     - 0.109
+     - +0.164
    * - ss_cold
      - 6.790
-     - 73.2, 75.2
-     - 0.9896
+     - 79.1, 78.6
+     - 0.9887
      - 0.030
      - 0.083
-     - -0.332
+     - +0.055
    * - ff_hot
      - 4.304
-     - 73.1, 74.4
-     - 0.9837
+     - 79.1, 77.8
+     - 0.9824
      - 0.050
-     - 0.151
-     - -0.464
+     - 0.145
+     - +0.555
 
 .. image:: model_spectrum.png
    :alt: the model's near-Nyquist spectrum at tt
 
 The model's spectrum at tt for its lowest-SNDR mismatch draw, 4096 points, from the model
 bench's spectrum.csv in the same run. The long record (doc/sndr.rst, 16384 points, 200 draws a
-corner) gives an SNDR of 60.84 dB at the lowest (ff_hot; 61.12 at tt, 61.33 at ss_cold) and an SFDR of at least 74.8 dB.
+corner, read from the same run's model folders) gives an SNDR of 60.88 dB at the lowest (ff_hot;
+61.07 at tt, 61.33 at ss_cold) and an SFDR of at least 74.8 dB.
+
+SNDR on transistors
+-------------------
+
+The whole converter on transistors converts a coherent near-Nyquist sine at -0.5 dBFS, each side
+through 1 kohm, split over eight decks that run side by side at reltol=1e-5. Each deck holds its
+inputs at the common mode through the wake-up search, so that all calibrate to the same code,
+and ramps the sine in before its first sample. The model converts the same input values without
+noise, as the transient has none.
+
+.. list-table:: SNDR on transistors beside the model
+   :header-rows: 1
+   :widths: 30 10 12 12 10 14 12
+
+   * - Record and run
+     - Corner
+     - SNDR (dB)
+     - SFDR (dB)
+     - ENOB
+     - model SNDR (dB)
+     - gap (dB)
+   * - 64 points, 31/64 MHz, CI run of ce52aad
+     - tt
+     - 61.93
+     - 71.60
+     - 9.99
+     - 60.96
+     - 0.96
+   * - 128 points, 63/128 MHz, ``make sndr-transistors`` at b2f2d5e
+     - tt
+     - 61.72
+     - 72.08
+     - 9.96
+     - 61.48
+     - 0.24
+   * - the same
+     - ss_cold
+     - 59.95
+     - 71.04
+     - 9.67
+     - 61.55
+     - 1.60
+   * - the same
+     - ff_hot
+     - 60.98
+     - 71.29
+     - 9.84
+     - 61.57
+     - 0.59
+
+.. image:: sndr_transistors_spectrum.png
+   :alt: spectrum of the 128-point record on transistors at ss_cold
+
+The spectrum of the 128-point record at ss_cold, the corner with the lowest SNDR
+(doc/sndr_transistors.rst). At ss_cold the model lies 1.60 dB above the transistors. It has no
+sampling distortion and no settling beyond the array's simulated steps, and the transistors'
+harmonics there lie 3.2 dB above the model's. The SNDR rows of the specification are judged on
+the model; the transistor row at tt is a project row.
 
 Gain error
 ----------
@@ -489,17 +556,17 @@ Gain error
 The top-plate parasitic of each array attenuates the weights' steps but not the sampled input,
 so the full scale is vref times Ct/(Ct + Cp) and codes lie farther from mid-scale than the ideal
 ±1.2 V transfer gives. The adc bench's eight DC inputs show it. Their code error grows with the
-input, from 0.5 to 1.5 LSB at ±0.15 V to 4.5 to 8.5 LSB at ±1.05 V.
+input, from 0.5 to 1.5 LSB at ±0.15 V to 4.5 to 7.5 LSB at ±1.05 V.
 
 The gain error is read from the two codes at ±1.05 V. The ideal span between them is 2.1 V, or
 896 LSB, and the gain error is the measured span over 896, less one. The offset is the mean of
 the two codes less 511.5, the ideal mid-point. Each code is one conversion, quantised to 1 LSB,
 so the reading resolves the gain to about ±0.1% and the offset to about ±0.5 LSB. A straight-line
-fit to all eight codes gives the same picture, +1.29, +1.09 and +1.66% with offsets of 0.1 to
-0.8 LSB and no code more than 0.8 LSB from the line. The run does not separate the parasitic from
+fit to all eight codes gives the same picture, +1.44, +1.13 and +1.67% with offsets of -0.1 to
+-0.3 LSB and no code more than 0.7 LSB from the line. The run does not separate the parasitic from
 other causes of gain error.
 
-.. list-table:: Clean-clone CI run of 8b06a5e, adc bench, extracted comparator, schematic elsewhere
+.. list-table:: Clean-clone CI run of ce52aad, adc bench, extracted comparator, schematic elsewhere
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -518,25 +585,25 @@ other causes of gain error.
      -
      - ±1.200 V
    * - tt
-     - 965
-     - 58
-     - 907
-     - +1.23%
+     - 966
+     - 57
+     - 909
+     - +1.45%
      - 0.0
-     - ±1.185 V
+     - ±1.183 V
    * - ss_cold
-     - 965
-     - 59
+     - 964
+     - 58
      - 906
      - +1.12%
-     - +0.5
+     - -0.5
      - ±1.187 V
    * - ff_hot
-     - 968
-     - 57
+     - 967
+     - 56
      - 911
      - +1.67%
-     - +1.0
+     - 0.0
      - ±1.180 V
 
 The full scale is 1.2 V over one plus the gain error. An input beyond it reads 0 or 1023.
@@ -546,22 +613,55 @@ Offset calibration
 
 At wake-up the sequencer shorts the comparator's inputs and searches the calibration code that
 balances the banks, with the trim input loading one extra bank unit on the n side during the
-search. The code is held until the next power-down. The offset bench reads the offset before
-calibration as the trip point at code 32, and the offset after calibration as the trip point at
-the code that the wake-up search left, from a slow input ramp in conversion mode.
+search, so that the final code rounds. The code is held until the next power-down. The offset
+bench reads the offset before calibration as the trip point at code 32, and the offset after
+calibration as the trip point at the code that the wake-up search left, each from a forced
+search of the input with the comparator clocked every cycle. The residual's search steps
+15.6 uV, and its bracket is the region between the highest input decided low and the lowest
+decided high over all the search's decisions. A slow input ramp in conversion mode checks it.
 
 .. image:: offset_calibration.png
    :alt: comparator offset of 20 mismatch samples at each corner before and after calibration
 
 Comparator offset of each fixed-seed mismatch sample before calibration (offset.raw_mv) and the
-magnitude of its offset after calibration (offset.residual_mv), from the clean-clone CI run of
-8b06a5e (extracted comparator, schematic elsewhere). The worst sample after calibration is
-1.02 mV, at ff_hot, against the specification's limit of 1.5 mV.
+magnitude of its offset after calibration (offset.residual_mv), from the clean-clone CI run of ce52aad (extracted
+comparator, schematic elsewhere).
 
-The residual of every sample lies between about minus one calibration step and zero (the signed trip
-points are -0.79 to -0.10 mV at tt, -0.59 to -0.02 mV at ss_cold and -1.02 to +0.09 mV at
-ff_hot). The search therefore truncates rather than rounds, although the forced trips show the
-trim moving the trip down by half a step. The cause has not been found.
+.. list-table:: Offset after calibration, 20 fixed-seed samples a corner, clean-clone CI run of ce52aad
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - signed residual, least and greatest (mV)
+     - -0.383 to +0.391
+     - -0.234 to +0.250
+     - -0.617 to +0.594
+   * - mean of the signed residuals (mV)
+     - +0.013
+     - -0.013
+     - -0.009
+   * - largest residual over half a step plus 62.5 uV
+     - 0.83
+     - 0.84
+     - 0.90
+   * - residual's bracket (mV)
+     - 0.016
+     - 0.016
+     - 0.016
+
+The search rounds: residuals of both signs occur at every corner, and each lies within half a
+calibration step plus 62.5 uV of zero. The ramp's trip agrees with the search's within half of
+both brackets in 59 of the 60 samples; at ff_hot in sample 3 they lie 0.046 mV apart, 7 uV
+beyond.
+
+The first drawn comparator's search truncated instead of rounding: its clock straps coupled
+about 2.5 fF into one input each, and the kick that they left at the decision differed between
+the shorted inputs of the search and the driven inputs of a conversion by 0.25 to 0.59 mV,
+which cancelled the trim's half step. The kick bench now holds both trips within 0.1 mV (see
+Comparator kick).
 
 The bank corrects raw offsets between the trip points at codes 0 and 63. The coverage on each
 side is the distance from the mean raw offset to that end of the reach, in sigma of the raw
@@ -577,55 +677,94 @@ offset (scripts/coverage.py).
      - Raw mean
      - Coverage, positive / negative side
    * - ss_cold
-     - 20, clean-clone CI run of 8b06a5e
-     - 3.62 mV
-     - -0.39 mV
-     - 4.24 / 4.17 sigma
+     - 20, clean-clone CI run of ce52aad
+     - 3.20 mV
+     - +0.58 mV
+     - 4.50 / 5.01 sigma
    * - ss_cold
-     - 40, seed 2, held-out run on the same design,
-       ``signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 40 --seed 2``
-     - 2.83 mV
-     - +0.26 mV
-     - 5.17 / 5.55 sigma
+     - 80, seed 2, held-out run on the same design,
+       ``signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 80 --seed 2``
+     - 2.65 mV
+     - +0.45 mV
+     - 5.48 / 6.03 sigma
    * - ss_cold
-     - 60, the two pooled
-     - 3.10 mV
-     - +0.05 mV
-     - 4.80 / 5.00 sigma
+     - 100, the two pooled
+     - 2.75 mV
+     - +0.47 mV
+     - 5.27 / 5.81 sigma
    * - tt
-     - 20, clean-clone CI run of 8b06a5e
-     - 3.71 mV
-     - -0.63 mV
-     - 6.51 / 6.79 sigma
+     - 20, clean-clone CI run of ce52aad
+     - 3.20 mV
+     - +0.71 mV
+     - 7.14 / 8.32 sigma
    * - ff_hot
-     - 20, clean-clone CI run of 8b06a5e
-     - 3.84 mV
-     - -0.83 mV
-     - 9.56 / 10.6 sigma
+     - 20, clean-clone CI run of ce52aad
+     - 3.25 mV
+     - +0.85 mV
+     - 10.8 / 13.1 sigma
 
-At ss_cold the CI run's samples give 4.17 sigma on the negative side, under the 4.5 sigma that
-the design aims at. A part whose raw offset lies beyond the bank's reach is left at code 0 or 63
-with the rest of its offset uncorrected.
+At ss_cold the CI run's samples give 4.495 sigma on the positive side, just under the 4.5 sigma
+that the design aims at. A part whose raw offset lies beyond the bank's reach is left at code 0
+or 63 with the rest of its offset uncorrected.
+
+Comparator kick
+---------------
+
+A dynamic comparator's own edges couple into its inputs, which float on the top plates during a
+conversion. The kick bench (model/kick.py) loads each input with an array's capacitance, leaves
+them floating through sixteen decisions of alternating and repeated sign, and reads how far each
+decision moves the input difference from one cycle to the next. It also searches the trip at
+the calibrated code with trim, once with the inputs driven apart and once shorted as in the
+wake-up search, the second through an offset source in series with one side's input-pair gates.
+
+.. list-table:: Comparator kick, clean-clone CI run of ce52aad
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest kick of one decision (mV)
+     - at most 0.12
+     - 0.006
+     - 0.002
+     - 0.008
+   * - shorted trip against driven trip (mV)
+     - at most 0.1
+     - 0.016
+     - 0
+     - 0
+
+In the extraction every clock and latch net couples at most 0.17 fF into either input, and the
+two inputs' couplings from each such net match within 0.02 fF. The first drawn comparator left
+1.45 mV at tt after a changed decision, and its shorted trip lay 0.48 mV from the driven one.
 
 Drift
 -----
 
 The calibration code is held from the wake-up, so the offset moves with temperature after it.
-The drift bench calibrates at 27 C and then holds the code at -40 C and at 125 C. At tt the largest offset over the two temperatures is 2.34 mV in the worst of 20 fixed-seed samples (sample 17), 1.03 mV in the median sample and 0.47 mV in the best (clean-clone CI run of 8b06a5e, extracted comparator, schematic elsewhere), over the 2.3 mV stretch row, as the plan expected.
+The drift bench calibrates at 27 C and then holds the code at -40 C and at 125 C. At tt the
+largest offset over the two temperatures is 1.84 mV in the worst of 20 fixed-seed samples
+(sample 3), 0.97 mV in the median sample and 0.16 mV in the best (clean-clone CI run of ce52aad,
+extracted comparator, schematic elsewhere), under the 2.3 mV stretch row. On the first drawn
+comparator, whose wake-up search truncated, the worst sample gave 2.34 mV.
 The bank's correction follows the input pair's Veff, which moves with temperature, while the
-threshold mismatch that it cancels does not. The model's record (doc/drift.rst: the comparator's
-nominal parameters from the offset deck at the three temperatures, 5000 input-pair mismatch
-samples) gives the worse of -40 and 125 C over 2.3 mV in 3.3% of the samples, 2.12 mV at the 95th percentile and 4.18 mV at the largest. An application that needs the calibrated offset over a wide
+threshold mismatch that it cancels does not. The model's record (doc/drift.rst, recorded on the first drawn comparator and not run again:
+the comparator's nominal parameters from the offset deck at the three temperatures, 5000
+input-pair mismatch samples) gives the worse of -40 and 125 C over 2.3 mV in 3.3% of the samples, 2.12 mV at the 95th percentile and 4.18 mV at the largest. An application that needs the calibrated offset over a wide
 temperature change must pulse pd to calibrate again.
 
 Layout
 ------
 
-Only the comparator is drawn (24.4 um by 143.3 um, layout/comparator.tcl), with a
-common-centroid input pair and interleaved banks. It passed DRC (the KLayout deck and Magic)
-and LVS against spice/comparator.spice in ``signoff run signoff/comparator.toml`` of the
-clean-clone CI run of 8b06a5e. The macro's outline, pin placement and the layout of the
-other blocks do not exist yet.
+Only the comparator is drawn (24.4 um by 142.1 um, layout/comparator.tcl), with a
+common-centroid input pair and interleaved banks. Its input straps run side by side at the
+cell's left edge between two vss straps, and every strap that crosses them crosses both. It
+passed DRC (the KLayout deck and Magic) and LVS against spice/comparator.spice in
+``signoff run signoff/comparator.toml`` of the clean-clone CI run of ce52aad. The macro's outline, pin placement and the
+layout of the other blocks do not exist yet.
 
 Not characterised
 -----------------
@@ -634,8 +773,8 @@ The following were not run, and no figure in this manual covers them.
 
 - Full linearity (INL and DNL) on transistors or with the model. The transistor benches convert
   eight DC inputs.
-- SNDR on transistors. The specification's SNDR rows are judged on the model, which has no
-  sampling distortion or reference settling of its own.
+- SNDR on transistors over CDAC mismatch. The transistor records run the nominal arrays; the
+  model's SNDR rows draw the mismatch.
 - Noise in transient. ngspice's devices are silent in transient, and the comparator's noise is
   only the .noise estimate above.
 - Total power at ss_cold and ff_hot. The specification sets it at tt. The sequencer's share is
@@ -652,14 +791,18 @@ The following were not run, and no figure in this manual covers them.
 These figures were run and are not met, and each stands in signoff/pending:
 
 - the bootstrap switch's largest device voltage at ff_hot, 2.07 V against 1.98 V;
-- the calibration coverage at ss_cold, 4.17 sigma against the 4.5 sigma aimed at;
-- the calibration search, which truncates where the design rounds;
+- the calibration coverage at ss_cold, 4.495 sigma in the CI run's 20 samples against the
+  4.5 sigma aimed at (5.48 sigma in 80 held-out samples);
+- the ramp's check of the residual at ff_hot in sample 3, 0.046 mV from the search's trip, 7 uV
+  beyond half of both brackets;
 - the largest weight's driver settling at ss_cold, 5.6 ns against the design's 5 ns budget,
   inside the 31 ns low phase.
 
-The offset drift stretch row is missed, 2.34 mV against 2.3 mV; it gates nothing. The sequencer's library estimate is 43.0 uW, over the 40 uW aimed at by the clock gating,
-since the calibration code takes the clock with an enable (doc/design_notes.rst). The planted
-latch_tail_length fault is not caught by decision_time (9.59 ns at ss_cold with the faulty
-latch tail) and is listed. The benches work around two tool limits listed there, ngspice's
-Icarus shim, which loses events on output vectors wider than 32 bits, and the kit's cell
-netlists, which give no junction geometry.
+The sequencer's library estimate is 43.0 uW, over the 40 uW aimed at by the clock gating, since
+the calibration code takes the clock with an enable (doc/design_notes.rst). The planted
+latch_tail_length fault is not caught by decision_time (9.49 ns at ss_cold with the faulty
+latch tail, in the faults check of the clean-clone CI run of ce52aad) and is listed. On the 128-point
+record at ss_cold the model's SNDR lies 1.60 dB above the transistors', over the 1.5 dB aimed
+at (see SNDR on transistors). The benches work around two tool limits listed there, ngspice's
+Icarus shim, which misroutes or drops the bits of an output vector wider than 32 bits, and the
+kit's cell netlists, which give no junction geometry.

@@ -185,14 +185,27 @@ Calibration search truncates instead of rounding
 ------------------------------------------------
 
 The trim unit should make the search round to the nearest code, so that the residual spans
-half a step either side of zero. On the extracted comparator the residuals of every sample at
-every corner lie between minus one step and zero (at tt, -0.026 to -0.79 mV with a 0.75 to
-0.81 mV step), as if the trim had no effect. The offset bench's forced trips at fixed codes
-agree with its ramp measurement of the residual, and show the trim moving the trip down by half
-a step, so the search itself sees a trip point 0.2 to 0.9 mV higher than the forced trips at
-the same code. With the trim unit moved to the p bank as a check, the search landed one code
-lower again. The cause is not found; the residual still meets the 1.5 mV row with its whole
-step (0.96 mV at ff_hot, extracted). The item stays open in signoff/pending.
+half a step either side of zero. On the first drawn comparator the residuals of every sample at
+every corner lay between minus one step and zero (at tt, -0.026 to -0.79 mV with a 0.75 to
+0.81 mV step), as if the trim had no effect, and the residual met the 1.5 mV row only with its
+whole step (1.02 mV at ff_hot, clean-clone CI run of 8b06a5e).
+
+The cause was the comparator's kick on its own inputs (next note). With the inputs shorted, as
+the search runs, the clock straps' couplings left a different share of their kick at the
+decision than with the inputs driven apart. The kick bench's forced searches at the calibrated
+code with trim put the shorted trip 0.48 mV above the driven one at tt (0.25 mV at ss_cold,
+0.59 mV at ff_hot), which cancelled the trim's half step of 0.44 mV. Once the straps were
+redrawn, the two trips agree within 0.016 mV at every corner, and the residual, now read by a
+forced search at the calibrated code in 15.6 uV steps, has both signs at every corner: within
+0.39, 0.25 and 0.62 mV at tt, ss_cold and ff_hot, at most 0.90 of half a step plus 62.5 uV, and
+with means of +0.013, -0.013 and -0.009 mV over the 20 samples
+(``signoff sim signoff/bhasar.toml offset --corner C``, redrawn comparator).
+
+A forced search's decisions near the trip do not repeat exactly. The first residual search
+checked its result with one decision at it and one a step above, and those two decisions went
+the same way in at least 13 of the 120 searches of the 20 samples at tt, in 62.5 uV steps. The bench now takes the region between the highest level decided low and the
+lowest decided high over every decision of the search, and reads the trip as its middle and
+the bracket as its width.
 
 Array dn inputs loaded the logic
 --------------------------------
@@ -251,3 +264,46 @@ the offset bench does (`signoff sim signoff/bhasar.toml drift --corner tt --samp
 asynchronous reset together are where Verilator's order differs; the cause inside Verilator was
 not isolated. The code now takes the clock with an enable, which costs 9.3 uW in the library
 estimate (43.0 uW for the sequencer, over the 40 uW aimed at).
+
+Clock and latch straps kicked the comparator inputs
+---------------------------------------------------
+
+In the first drawn comparator each input strap ran on metal3 through the output logic between a
+clock strap and a set-reset latch strap, 0.4 um from each: inp between qb and clk, inn between
+clkb and q. The extraction (``signoff extract signoff/comparator.toml comparator``) gave 2.53 fF
+from clk to inp (0.26 fF to inn), 2.58 fF from clkb to inn (0.03 fF to inp), 2.25 fF from qb to
+inp (0.25 fF to inn) and 2.45 fF from q to inn (0.01 fF to inp), and the inputs' tracks in the
+logic channels added 0.43 fF from dec_p to inn. clk and clkb swing in opposite directions, as
+do q and qb, so every clock edge and every change of decision kicked the floating top plates
+apart. The short switch now sits in the logic's leftmost column, and the two input straps run
+side by side at the left edge, between the vss strap and a vss shield strap. Their tracks lie
+at the top of the logic's upper channel, between a vdda and a vss track, under the pair's gates,
+and reach equally far, so that the clk, outp and outn straps that cross them cross both. The
+largest couplings are now 0.17 fF from outp to each input, 0.15 and 0.16 fF from outn to inp
+and inn, 0.08 and 0.06 fF from clk and 0.06 fF from comp_clk; every other clock or latch net
+couples 0.03 fF or less. The decision at ss_cold takes 8.35 ns, against 8.44 ns before
+(``signoff run signoff/comparator.toml``).
+
+Transistor SNDR decks calibrated on the sine
+--------------------------------------------
+
+The first SNDR record of the whole converter on transistors (64 points of 31/64 MHz at
+-0.5 dBFS, eight decks of eight conversions at tt) gave 53.56 dB where the model gave 61.45 dB.
+Three causes were separated. The drawn comparator kicks its floating inputs (4.9 dB, see the
+kick bench). Decks whose sine was already on the inputs during the wake-up search ended at
+different calibration codes (31 and 33 on the same part), which cost 1.7 dB. At reltol=1e-4,
+decisions within 0.9 mV of the trip scattered, which cost 2.4 dB. The bench sndr_transistors
+now holds the inputs at the common mode until the search ends (short falls) and ramps the sine
+in during the 60 ns before frame 0 samples, so every deck calibrates to the same code, which the
+bench checks. The decks run at reltol=1e-5 through a ``.options`` line after signoff's header,
+whose reltol=1e-4 it overrides, as ngspice's option listing after the transient shows. The
+model takes the kick from the kick deck. The same record at tt then gave 56.92 dB with code 32
+in every deck, and the model 55.77 dB with the kick (`signoff sim signoff/bhasar.toml
+sndr_transistors --corner tt` at 8137510).
+
+On the redrawn comparator the 128-point record gives 61.72, 59.95 and 60.98 dB at tt, ss_cold
+and ff_hot, against the model's 61.48, 61.55 and 61.57 dB (``make sndr-transistors`` at b2f2d5e,
+doc/sndr_transistors.rst). The gap at ss_cold, 1.60 dB, is over the 1.5 dB aimed at; there the
+transistors' harmonics lie 3.2 dB above the model's and the rest of the error 1.3 dB above it,
+which points at the sampling switch's distortion and the drivers' and reference's settling at
+ss_cold, none of which the model holds.

@@ -6,7 +6,10 @@ calculations from the kit's models. A second reading of the plan added three cas
 Figures in rows 1 to 13 come from ``signoff run signoff/bhasar.toml`` on the schematic, with
 20 mismatch samples at each corner for the offset bench. Rows 14 to 19 are the review of the
 first whole circuit; their figures are from the extracted comparator (capacitance only) with the
-other blocks on the schematic, in the runs that each row names.
+other blocks on the schematic, in the runs that each row names. Rows 20, 21 and 24 and the
+points after them are the review of the built converter, with figures from the redrawn
+comparator in the runs that each row names; rows M1 to M3 come from a read of the model, its
+tests and the pending list at the same time.
 Each row gives the failing case, its severity, the fix, and the row or run that covers it.
 Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked otherwise.
 
@@ -173,3 +176,70 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
        the top plate; the 2.07 V is on internal timing nodes lifted 90 mV over vdda by the boost
        edge. ff_hot is still over 1.98 V and is listed.
      - bootstrap_stress (project row, every corner); switch_settling in doc/crossings.rst
+   * - 20
+     - The drawn comparator's clock and set-reset latch straps ran beside one input each: 2.53
+       fF from clk to inp, 2.58 fF from clkb to inn, 2.25 fF from qb to inp and 2.45 fF from q
+       to inn. Every clock edge kicked the floating top plates apart (+1.34 to +1.49 mV at tt),
+       and the search, with the inputs shorted, saw a trip 0.44 to 0.50 mV above the one that
+       the converter sees, which cancelled the trim.
+     - serious
+     - The input straps run side by side at the cell's left edge between two vss straps, and
+       every strap that crosses them crosses both. Every clock and latch net now couples at most
+       0.17 fF into either input, matched within 0.02 fF. The kick bench measures a decision's
+       kick of 0.006, 0.002 and 0.008 mV and a shorted trip within 0.016 mV of the driven one
+       at tt, ss_cold and ff_hot; the planted clock strap beside inn moves the shorted trip by
+       0.20 mV at tt. Decision at ss_cold 8.35 ns.
+     - kick, shorted_trip, decision_margin, the fault clock_strap_unshielded;
+       ``signoff extract signoff/comparator.toml comparator`` for the couplings
+   * - 21
+     - The ramp read the residual between two decisions, 0.44 mV apart across a frame gap.
+     - moderate
+     - The residual is searched at the calibrated code in 15.6 uV steps, and its bracket is the
+       region between the highest level decided low and the lowest decided high; the ramp
+       stays as a check. Brackets are 0.016 mV in all 60 samples; the search's residuals have
+       both signs and means within 0.013 mV of zero at every corner. The ramp agrees within
+       half of both brackets in 59 of the 60 samples; the miss is listed.
+     - residual_bracket, residual_rounding, residual_mean, ramp_check, offset_calibrated
+   * - 24
+     - On transistors at tt a 64-point near-Nyquist record gave 53.56 dB SNDR where the model
+       gave 61.45 dB: the comparator's kick (row 20), decks that calibrated on the sine to
+       different codes, and decisions scattered by reltol=1e-4. Eight DC inputs within one
+       code of the model could not show any of it.
+     - serious
+     - The bench sndr_transistors converts the record in eight decks at reltol=1e-5, each
+       calibrated with its inputs at the common mode, beside the model built from the same
+       corner's block decks; the model holds the kick bench's kick after a changed and a
+       repeated decision. On the redrawn comparator the 64-point record gives 61.93 dB at tt,
+       0.96 dB from the model (clean-clone CI run of ce52aad), and the 128-point record 61.72,
+       59.95 and 60.98 dB at tt, ss_cold and ff_hot, 0.24, 1.60 and 0.59 dB from the model
+       (``make sndr-transistors`` at b2f2d5e). The ss_cold gap is over the 1.5 dB aimed at; the
+       model holds no sampling distortion or settling, and the transistors' harmonics lie
+       3.2 dB above its own there.
+     - sndr_transistors, sndr_model_gap (tt, project rows); ``make sndr-transistors``
+       (doc/sndr_transistors.rst)
+   * - M1
+     - The model bench accepted a log with a failed measure, one ``let step`` served every
+       weight so that a failed measure repeated the previous step, and the offset deck's trip
+       was used after a run with no flip.
+     - moderate
+     - model/spice.py voids a run on any error line or failed measure; each weight's step has
+       its own name; the trip is used only with a bracket of at most 0.1 mV from its search.
+     - tests/test_model.py (refused logs, one name per step, unbracketed trips)
+   * - M2
+     - The measurement tests passed with transition_offset returning a constant, reading one
+       edge or ignoring the code, and with calibration_step returning a constant; the netlister's
+       tests skipped without the kit or the build.
+     - minor
+     - Known sweeps of both signs on a coarse grid and into codes 412 and 612 under a gain
+       error, known lines of both slopes; the netlister's tests fail without their inputs and
+       write_junctions has a case. The offset figures are computed by the offset deck itself;
+       transition_offset serves the model's own cases.
+     - tests/test_model.py, tests/test_cells_to_spice.py
+   * - M3
+     - signoff simulates the kit's standard cells from netlists with no junction geometry, so
+       the signed-off power-down figure held no sequencer junction leakage.
+     - minor
+     - The powerdown bench's post reruns the same deck with the kit cells given junction areas
+       and perimeters: 0.864 uA against 0.874 uA at ff_hot (clean-clone CI run of ce52aad).
+     - powerdown_junctions (project row, every corner)
+

@@ -274,14 +274,14 @@ proc logic {columns nch gch pch ntap ptap} {
 }
 
 # output logic
-# short switch, set-reset latch and buffers, clock driver
+# short switch at the left edge beside the input straps, set-reset latch and buffers, clock driver
 set xvss -11.6
 set xvdd 11.6
 set columns {}
 set output_columns {
+    {{xsh3 2 0.15 short inp inn}             {xsh4 2 0.15 shortb inp inn}}
     {{xsh1 0.42 0.15 short vss shortb}       {xsh2 0.84 0.15 short vdda shortb}}
-    {{xsh3 2 0.15 short inp inn}             {}}
-    {{}                                      {xsh4 2 0.15 shortb inp inn}}
+    {{}                                      {}}
     {{xob1 0.84 0.15 qb vss dec_p}           {xob2 2.2 0.18 qb vdda dec_p}}
     {{xsr2n2 0.42 0.15 q vss qb}             {xsr2p2 1.64 0.18 q mid2 qb}}
     {{xsr2n1 0.42 0.15 outp vss qb}          {xsr2p1 1.26 0.15 outp vdda mid2}}
@@ -300,14 +300,13 @@ foreach c $output_columns {
 channel cl0 {vss inp inn shortb dec_p qb q dec_n clkb clk}
 set gate_nets {short shortb qb q outp outn comp_clk clkb}
 logic $columns cl0 cl1 cl2 -9.2 -9.2
-channel cl2 {vdda inp inn shortb dec_p qb mid2 mid1 q dec_n clkb clk}
+# the inputs on top, under the pair's gates, between vdda and vss
+channel cl2 {shortb dec_p qb mid2 mid1 q dec_n clkb clk vdda inp inn vss}
 
 # pre-amplifier
 # pair: ABBA row of w=8 halves, drains of a and b facing, shorted lvt dummies at the ends,
 # in a p-tap ring
 # (w=4 quarters fall in another model bin and integrate 1 ns slower at ss_cold)
-set cursor [expr {$cursor + 0.3}]
-channel c1 {inp inn}
 set cursor [expr {$cursor + 0.6}]
 set pitch 1.38
 set pair {}
@@ -324,7 +323,7 @@ for {set k 0} {$k < 6} {incr k} {
 }
 set ry0 [expr {$cursor + 0.1}]
 set cursor [expr {$cursor + 0.45}]
-lassign [row lvt down c2a c1 $pair] px0 py0 px1 py1
+lassign [row lvt down c2a cl2 $pair] px0 py0 px1 py1
 set ry1 [expr {$py1 + 0.17}]
 ring n [expr {$px0 - 0.6}] $ry0 [expr {$px1 + 0.6}] $ry1
 tap_contact vss c2a [expr {$px1 + 0.3}] [expr {$ry1 - 0.17}] 1
@@ -477,9 +476,14 @@ strap outp -2.0
 strap outn 2.0
 strap clk -3.6
 strap clkb 3.6
+# inputs: side by side at the left edge, between the vss strap and a vss shield;
+# inn and the vss track above it reach as far as inp: a strap crossing inp crosses all three
+strap inp -10.4
+strap inn -9.6
+strap vss -8.5 {cl0 cl2}
+reach cl2 inn 2.07
+reach cl2 vss 2.07
 # output logic
-strap inp -4.4
-strap inn 4.4
 strap shortb -6.8 {cl0 cl1 cl2}
 strap qb -5.2 {cl0 cl1 cl2}
 strap q 5.2 {cl0 cl1 cl2}
@@ -502,8 +506,8 @@ check_metal1
 
 # ports
 set t $tracks
-pin inp metal3 -4.4 [dict get $t c1 inp]
-pin inn metal3 4.4 [dict get $t c1 inn]
+pin inp metal3 -10.4 [dict get $t cl2 inp]
+pin inn metal3 -9.6 [dict get $t cl2 inn]
 pin comp_clk metal2 $xedge [dict get $t cl1 comp_clk]
 pin short metal2 $xedge [dict get $t cl1 short]
 pin trim metal2 $xedge [dict get $t ct1 trim]

@@ -1,5 +1,6 @@
-"""Command bench 'model': block simulations at signoff's corner, the converter model built
-from them, and the model against the whole converter on transistors.
+"""Command bench 'model': block simulations at signoff's corner (the cdac, offset, noise and
+kick decks), the converter model built from them, and the model against the whole converter
+on transistors.
 
 Prints sndr_db, the lowest SNDR over fixed-seed CDAC mismatch draws of a near-Nyquist
 coherent sine at -0.5 dBFS, and agreement_lsb, the largest code difference between the
@@ -14,7 +15,7 @@ import sys
 import numpy as np
 
 from model import blocks
-from model.converter import FULL_SCALE_V, Converter, coherent_sine
+from model.converter import FULL_SCALE_V, coherent_sine
 from model.measure import enob_bits, lowest, sfdr_db, sndr_db, spectrum, worst
 
 RECORD = 4096
@@ -39,10 +40,7 @@ def build(folder):
     """Run the block simulations and return the converter, the transistors' dc conversions
     and the raw figures."""
     logs = blocks.run_all(folder)
-    p, n, vref = blocks.cdac_sides(logs["cdac"])
-    trip_v, noise_v, offset = blocks.comparator_figures(logs["offset"], logs["noise"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    converter = Converter(p=p, n=n, noise_v=noise_v, trip_v=trip_v, temp_c=temp_c)
+    converter, vref, offset = blocks.converter(logs, float(os.environ["SIGNOFF_TEMP"]))
     inputs, codes = blocks.adc_codes(logs["adc"])
     return converter, inputs, codes, {"vref_v": vref, "step_mv": offset["step_mv"],
                                       "raw_offset_mv": offset["raw_mv"]}
@@ -100,6 +98,8 @@ def main():
         "ktc_mv": converter.ktc_v * 1e3,
         "noise_mv": converter.noise_v * 1e3,
         "trip_mv": converter.trip_v * 1e3,
+        "kick_change_mv": converter.kick_change_v * 1e3,
+        "kick_repeat_mv": converter.kick_repeat_v * 1e3,
         "raw_offset_mv": extra["raw_offset_mv"],
         "step_mv": extra["step_mv"],
         "sndr_nominal_db": sndr_db(nominal, CYCLES),

@@ -1,11 +1,12 @@
 """The block simulations behind the model, each at the bench's corner: the arrays' steps on
 the analog top level, the comparator's calibrated residual (the offset deck) and its noise
-estimate (the noise deck), and the whole converter's eight dc conversions (the adc deck)."""
+estimate (the noise deck), its kick on the top plates, and the whole converter's eight dc
+conversions (the adc deck)."""
 
-import os
+import math
 
-from model import spice
-from model.converter import WEIGHTS, Side
+from model import kick, spice
+from model.converter import WEIGHTS, Converter, Side
 from model.measure import read_figures
 
 # the cdac deck's schedule: supplies settle, the top plates sample the common mode, then one
@@ -100,8 +101,9 @@ def cdac_deck():
                     base = f"top_{side}_{sequence}_hold"
                     body.append(f"meas tran {base} find v(xbhasar.top_{side}) at={hold:.4g}")
                     previous[side] = base
-                body += [f"let step = ({name} - {previous[side]})*1e3",
-                         f"echo step_{side}_{sequence}{k}_mv = $&step"]
+                step = f"step_{side}_{sequence}{k}"
+                body += [f"let {step} = ({name} - {previous[side]})*1e3",
+                         f"echo {step}_mv = $&{step}"]
                 previous[side] = name
     body += [".endc", ".end"]
     return spice.assemble(body, "cdac steps of the analog top level, for the converter model")
@@ -138,9 +140,19 @@ def cdac_sides(log):
     return sides["p"], sides["n"], vref
 
 
+# the offset deck's trip searches step 62.5 uV; a wider bracket is a search that failed
+TRIP_BRACKET_MV = 0.1
+
+
 def comparator_figures(offset_log, noise_log):
-    """The calibrated residual and the noise estimate, in volts."""
-    offset = read_figures(offset_log, ["trip_mv", "raw_mv", "step_mv"])
+    """The calibrated residual and the noise estimate, in volts. The residual is the trip
+    search's at the calibrated code, used only once a decision either side brackets it."""
+    offset = read_figures(offset_log, ["trip_mv", "residual_bracket_mv", "raw_mv", "step_mv",
+                                       "search_bracket_mv"])
+    for name in ("residual_bracket_mv", "search_bracket_mv"):
+        if not 0 < offset[name] <= TRIP_BRACKET_MV:
+            raise ValueError(f"{name} = {offset[name]}: the trip search is not bracketed "
+                             f"within {TRIP_BRACKET_MV} mV")
     noise = read_figures(noise_log, ["estimate_mv"])
     if noise["estimate_mv"] <= 0:
         raise ValueError(f"noise estimate {noise['estimate_mv']} mV is not positive")
@@ -158,22 +170,38 @@ def adc_codes(log):
     return inputs, [int(code) for code in codes]
 
 
+def kicks(figures):
+    """The comparator's kick after a changed and after a repeated decision, in volts, from
+    the kick deck's kick_change_mv and kick_repeat_mv."""
+    change, repeat = figures["kick_change_mv"], figures["kick_repeat_mv"]
+    if not (math.isfinite(change) and math.isfinite(repeat)):
+        raise ValueError(f"kicks of {change} and {repeat} mV are not numbers")
+    return change * 1e-3, repeat * 1e-3
+
+
+def converter(logs, temp_c):
+    """The model from the cdac, offset, noise and kick decks' logs; also the reference and
+    the offset and kick decks' figures."""
+    p, n, vref = cdac_sides(logs["cdac"])
+    trip_v, noise_v, offset = comparator_figures(logs["offset"], logs["noise"])
+    kick_figures = kick.figures(logs["kick"])
+    change_v, repeat_v = kicks(kick_figures)
+    model = Converter(p=p, n=n, noise_v=noise_v, trip_v=trip_v, temp_c=temp_c,
+                      kick_change_v=change_v, kick_repeat_v=repeat_v)
+    return model, vref, {**offset, **kick_figures}
+
+
+MODEL_BLOCKS = ("cdac", "offset", "noise", "kick")
+
+
+def decks(names):
+    """The block decks by name: cdac, offset, noise, kick and adc."""
+    files = {"offset": "benches/offset.spice", "noise": "benches/noise.spice", "adc": "benches/adc.spice"}
+    made = {"cdac": cdac_deck, "kick": kick.kick_deck}
+    return {name: made[name]() if name in made else spice.deck_from_file(files[name]) for name in names}
+
+
 def run_all(folder):
-    """Start the four block simulations together, one ngspice thread each, and return their
-    logs by name; any failure is an error."""
-    decks = {
-        "cdac": cdac_deck(),
-        "offset": spice.deck_from_file("benches/offset.spice"),
-        "noise": spice.deck_from_file("benches/noise.spice"),
-        "adc": spice.deck_from_file("benches/adc.spice"),
-    }
-    started = {name: spice.start(deck, os.path.join(folder, name)) for name, deck in decks.items()}
-    logs, failures = {}, []
-    for name, process in started.items():
-        try:
-            logs[name] = spice.finish(process, os.path.join(folder, name))
-        except RuntimeError as error:
-            failures.append(str(error))
-    if failures:
-        raise RuntimeError("; ".join(failures))
-    return logs
+    """Run the model's block simulations and the adc deck together, one ngspice thread each,
+    and return their logs by name; any failure is an error."""
+    return spice.run_decks(decks(MODEL_BLOCKS + ("adc",)), folder)

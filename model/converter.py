@@ -21,6 +21,16 @@ residual offset. A high decision i (dec_p wins) moves the p side's vref half of 
 9 - i to vss and the n side's vss half to vref, lowering v by both steps; a low one moves
 the other two halves, raising v. The code holds the decisions from the first, its MSB.
 
+The comparator's decision also kicks the floating top plates, by an amount that depends on
+whether it repeats the decision before it. With s_i = +1 for a high decision and -1 for a
+low one, and step_i the two halves' steps that decision i switches,
+
+    v_(i+1) = v_i - s_i (step_i + kick_i),
+    kick_i  = kick_change  if s_i != s_(i-1),   kick_repeat  if s_i = s_(i-1),
+
+where s_0 is the previous conversion's last decision. A positive kick adds to the array's
+step. The first conversion of a record follows a given last decision (low by default).
+
 CDAC mismatch follows the kit's law for cap_mim_m3_1: a relative sigma of 0.47 % over the
 square root of the area in um2, here the 1.5 um x 1.5 um half-unit's 2.25 um2, so a half
 of 2^k units has sigma 0.313 % / sqrt(2^k).
@@ -86,6 +96,8 @@ class Converter:
     noise_v: float        # comparator's input-referred noise, rms
     trip_v: float         # calibrated residual: the input difference where decisions turn high
     temp_c: float
+    kick_change_v: float = 0.0    # extra move after a decision that differs from the one before
+    kick_repeat_v: float = 0.0    # extra move after a decision that repeats it
 
     @property
     def ktc_v(self):
@@ -106,6 +118,7 @@ class Converter:
     def params(self):
         """The parameters as plain numbers, the form of the model bench's params.json."""
         return {"temp_c": self.temp_c, "noise_v": self.noise_v, "trip_v": self.trip_v,
+                "kick_change_v": self.kick_change_v, "kick_repeat_v": self.kick_repeat_v,
                 "sides": {name: {"step_dn_v": list(side.step_dn_v), "step_up_v": list(side.step_up_v),
                                  "unit_f": side.unit_f, "total_f": side.total_f}
                           for name, side in (("p", self.p), ("n", self.n))}}
@@ -116,24 +129,46 @@ class Converter:
                             unit_f=side["unit_f"], total_f=side["total_f"])
                  for name, side in params["sides"].items()}
         return cls(p=sides["p"], n=sides["n"], noise_v=params["noise_v"], trip_v=params["trip_v"],
-                   temp_c=params["temp_c"])
+                   temp_c=params["temp_c"], kick_change_v=params.get("kick_change_v", 0.0),
+                   kick_repeat_v=params.get("kick_repeat_v", 0.0))
 
-    def convert(self, inputs, rng=None):
-        """Codes of the input differences; noise only when given a random generator."""
+    def convert(self, inputs, rng=None, previous=False):
+        """Codes of the input differences, converted in their order; noise only when given a
+        random generator. previous is the last decision before the first conversion."""
         v = np.array(inputs, dtype=float, ndmin=1)
         if rng is not None:
             v = v + self.ktc_v * rng.standard_normal(v.shape)
+        noise = [self.noise_v * rng.standard_normal(v.shape) if rng is not None else 0.0
+                 for _ in range(10)]
+        if self.kick_change_v == 0 and self.kick_repeat_v == 0:
+            return self._search(v, noise, previous)[0]
+
+        # each conversion's first kick hangs on the one before: search from both last
+        # decisions, then follow the record's chain
+        after_low = self._search(v, noise, np.zeros(v.shape, dtype=bool))
+        after_high = self._search(v, noise, np.ones(v.shape, dtype=bool))
+        code = np.zeros(v.shape, dtype=int)
+        last = bool(previous)
+        for j in range(len(v)):
+            codes, lasts = after_high if last else after_low
+            code[j] = codes[j]
+            last = bool(lasts[j])
+        return code
+
+    def _search(self, v, noise, previous):
+        """Ten decisions on each input difference; returns the codes and the last decisions."""
         code = np.zeros(v.shape, dtype=int)
         high_step = np.asarray(self.p.step_dn_v) + np.asarray(self.n.step_up_v)
         low_step = np.asarray(self.p.step_up_v) + np.asarray(self.n.step_dn_v)
         for i in range(1, 11):
-            noise = self.noise_v * rng.standard_normal(v.shape) if rng is not None else 0.0
-            decision = v + noise > self.trip_v
+            decision = v + noise[i - 1] > self.trip_v
             code += decision.astype(int) << (10 - i)
             if i < 10:
                 k = 9 - i
-                v = np.where(decision, v - high_step[k], v + low_step[k])
-        return code
+                kick = np.where(decision != previous, self.kick_change_v, self.kick_repeat_v)
+                v = np.where(decision, v - high_step[k] - kick, v + low_step[k] + kick)
+            previous = decision
+        return code, decision
 
 
 def coherent_sine(count, cycles, amplitude_v, phase=0.3):

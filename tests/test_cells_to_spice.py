@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -10,7 +11,17 @@ cases = os.path.join(root, "tests", "cases")
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-pytestmark = pytest.mark.skipif(not os.path.exists(kit), reason="sky130_fd_sc_hd spice netlists not installed")
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("cells_to_spice", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_kit_netlists_are_installed():
+    assert os.path.exists(kit), f"{kit} is missing: the sequencer cannot be netlisted"
 
 
 def convert(verilog, output, *options):
@@ -64,8 +75,7 @@ def test_unreadable_netlist(tmp_path, body, message):
 
 def test_sequencer_pins(tmp_path):
     verilog = os.path.join(root, "build", "sequencer", "sequencer_syn.v")
-    if not os.path.exists(verilog):
-        pytest.skip("run yosys -c flow/synth.tcl first")
+    assert os.path.exists(verilog), "the synthesised sequencer is missing: run make first"
     output = tmp_path / "sequencer.spice"
     result = convert(verilog, output)
     assert result.returncode == 0, result.stderr
@@ -75,3 +85,23 @@ def test_sequencer_pins(tmp_path):
             + [f"{bus}{i}" for bus in ("dn_p", "up_p", "dn_n", "up_n") for i in range(9)]
             + [f"data{i}" for i in range(10)] + ["valid", "ready", "vddd", "vss"])
     assert header.split() == [".subckt", "sequencer"] + pins
+
+
+def test_write_junctions(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(
+        ".subckt cell A Y VGND VPWR\n"
+        "X0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n"
+        "X1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+        "X2 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.1 pd=1 ps=1\n"
+        "R1 A Y 10\n"
+        ".ends cell\n")
+    output = tmp_path / "junctions.spice"
+    load_script().write_junctions(str(source), str(output), 0.29)
+    lines = output.read_text().splitlines()
+    # 0.84 um and 0.42 um wide, 0.29 um of diffusion each side
+    assert lines[1].endswith("ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+    assert lines[2].endswith("ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+    assert lines[3] == "X2 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.1 pd=1 ps=1"
+    assert lines[4] == "R1 A Y 10"
+    assert lines[0] == ".subckt cell A Y VGND VPWR" and lines[-1] == ".ends cell"

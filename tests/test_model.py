@@ -1,11 +1,13 @@
 """Cases for the converter model's measurements and equations."""
 
 import math
+import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from model import blocks
+from model import blocks, spice
 from model.converter import LSB_V, UNIT_SIGMA, WEIGHTS, Converter, Side, coherent_sine
 from model.measure import (calibration_step, enob_bits, lowest, read_figures, sfdr_db, sndr_db,
                            transition_offset, worst)
@@ -85,6 +87,61 @@ def test_adc_log_needs_ten_bit_codes():
         blocks.adc_codes(good.replace("code_3 = 515", "code_3 = 1024"))
     with pytest.raises(ValueError):
         blocks.adc_codes(good.replace("code_3 = 515", "code_3 = 515.5"))
+
+
+def offset_log(**changes):
+    figures = {"trip_mv": -0.21, "residual_bracket_mv": 0.0625, "raw_mv": -0.53, "step_mv": 0.75,
+               "search_bracket_mv": 0.0625, **changes}
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def test_comparator_figures_take_a_bracketed_trip():
+    trip_v, noise_v, offset = blocks.comparator_figures(offset_log(), "estimate_mv = 0.11\n")
+    assert trip_v == pytest.approx(-0.21e-3)
+    assert noise_v == pytest.approx(0.11e-3)
+
+
+@pytest.mark.parametrize("changes", [
+    {"residual_bracket_mv": 64.0},      # the decisions around the result did not disagree
+    {"search_bracket_mv": 0.25},        # a step's search was not bracketed
+    {"residual_bracket_mv": 0.0},
+])
+def test_comparator_figures_refuse_an_unbracketed_trip(changes):
+    with pytest.raises(ValueError):
+        blocks.comparator_figures(offset_log(**changes), "estimate_mv = 0.11\n")
+
+
+def test_comparator_figures_need_the_trip():
+    log = offset_log().replace("trip_mv = -0.21\n", "")
+    with pytest.raises(ValueError):
+        blocks.comparator_figures(log, "estimate_mv = 0.11\n")
+
+
+def test_cdac_deck_names_each_step_once(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    deck = blocks.cdac_deck()
+    lets = re.findall(r"^let (\w+) =", deck, flags=re.MULTILINE)
+    assert len(lets) == len(set(lets)) == 2 * 2 * WEIGHTS + 1
+    for name in lets:
+        if name.startswith("step_"):
+            assert re.search(rf"^echo {name}_mv = \$&{name}$", deck, flags=re.MULTILINE)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  top_p_a8  find(AT) : out of interval",
+    " meas tran top_p_a8 find v(top_p) at=2e-06 failed!",
+    "Error on line 12 : unknown subckt",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-07",
+])
+def test_a_log_with_a_failure_is_refused(line):
+    log = f"Circuit: cdac\nunit_ff = 5.4\n{line}\nstep_p_a8_mv = -301\n"
+    with pytest.raises(ValueError):
+        spice.check_log(log)
+
+
+def test_a_clean_log_passes():
+    spice.check_log("Circuit: adc\nerror_lsb_0 = 1.5\ncode_error_lsb = 5.5\n")
 
 
 # SNDR and SFDR
@@ -168,6 +225,61 @@ def test_noise_draws_repeat_with_their_seed():
     assert not np.array_equal(first, ideal().convert(sine))
 
 
+# the comparator's kick
+
+def kicked(change_lsb=0.0, repeat_lsb=0.0, **options):
+    return replace(ideal(**options), kick_change_v=change_lsb * LSB_V, kick_repeat_v=repeat_lsb * LSB_V)
+
+
+def test_kick_after_a_changed_decision():
+    # -1.3 lsb after a low decision: low, then high (changed, 129 lsb down), high down to
+    # -0.3, low (changed, 2 up) and high: 509 where the ideal reads 510
+    converter = kicked(change_lsb=1)
+    assert list(converter.convert([-1.3 * LSB_V])) == [509]
+    assert list(kicked().convert([-1.3 * LSB_V])) == [510]
+    # after a high decision the first decision changes too, and the second's kick cancels it
+    assert list(converter.convert([-1.3 * LSB_V], previous=True)) == [510]
+    # 509 ends high, so the next conversion follows a high decision
+    assert list(converter.convert([-1.3 * LSB_V] * 2)) == [509, 510]
+    assert list(converter.convert([1.3 * LSB_V, 0.5 * LSB_V])) == [513, 513]
+
+
+def test_kick_after_a_repeated_decision():
+    # -1.3 lsb: low (repeated, 257 up), high, high (65 down), ..., high (5 down) to -1.3,
+    # low, high, low: 506
+    assert list(kicked(repeat_lsb=1).convert([-1.3 * LSB_V])) == [506]
+    # a negative kick takes from the step: every repeated high falls one lsb short, 511
+    assert list(kicked(repeat_lsb=-1).convert([-1.3 * LSB_V])) == [511]
+
+
+def test_kick_of_zero_gives_the_old_codes():
+    # codes of the model before it had a kick, noise from seed 11
+    old = [650, 555, 293, 873, 63, 979, 96, 811, 373, 468, 730, 150, 959, 44, 927, 211]
+    sine = coherent_sine(16, 7, 1.1)
+    converter = kicked(trip_v=0.3e-3, noise_v=0.4e-3)
+    assert list(converter.convert(sine, np.random.default_rng(11))) == old
+    assert list(converter.convert(sine, np.random.default_rng(11), previous=True)) == old
+
+
+def test_kick_keeps_the_noise_draws():
+    sine = coherent_sine(256, 127, 1.0)
+    quiet = kicked(change_lsb=1e-6, noise_v=0.5e-3).convert(sine, np.random.default_rng(7))
+    assert np.array_equal(quiet, kicked(noise_v=0.5e-3).convert(sine, np.random.default_rng(7)))
+
+
+def test_kick_parameters_round_trip():
+    converter = kicked(change_lsb=0.4, repeat_lsb=-0.2)
+    assert Converter.from_params(converter.params()) == converter
+
+
+def test_kicks_from_figures():
+    assert blocks.kicks({"kick_change_mv": 0.5, "kick_repeat_mv": -0.25}) == pytest.approx((0.5e-3, -0.25e-3))
+    with pytest.raises(ValueError):
+        blocks.kicks({"kick_change_mv": float("nan"), "kick_repeat_mv": 0.0})
+    with pytest.raises(KeyError):
+        blocks.kicks({"kick_change_mv": 0.5})
+
+
 def test_mismatch_follows_the_kits_law():
     side = ideal_side()
     weights = np.array([side.mismatched(np.random.default_rng(seed)).step_dn_v for seed in range(400)])
@@ -203,6 +315,34 @@ def test_calibration_step_is_the_slope():
         calibration_step([32, 32], [0.1, 0.2])
     with pytest.raises(ValueError):
         calibration_step([0, 32], [0.1, float("nan")])
+
+
+@pytest.mark.parametrize("slope, intercept", [(0.75, -0.5), (-1.2, 3.0), (0.4, 0.0)])
+def test_calibration_step_of_known_lines(slope, intercept):
+    codes = np.array([0, 16, 31, 32, 33, 48, 63])
+    assert calibration_step(codes, intercept + slope * codes) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("trip_v", [0.3e-3, -0.5e-3, 1.1e-3])
+def test_transition_offset_reads_the_midpoint_of_a_coarse_sweep(trip_v):
+    # 0.2 mV between points: either edge alone is 0.1 mV away from the midpoint
+    sweep = np.arange(-3e-3, 3e-3, 0.2e-3) + 0.01e-3
+    codes = ideal(trip_v=trip_v).convert(sweep)
+    above = np.nonzero(codes >= 512)[0][0]
+    expected = (sweep[above - 1] + sweep[above]) / 2
+    assert transition_offset(sweep, codes) == pytest.approx(expected, abs=1e-9)
+    assert abs(expected - trip_v) <= 0.1e-3
+
+
+@pytest.mark.parametrize("code", [412, 612])
+def test_transition_offset_into_another_code(code):
+    # 2 % of parasitic: the transition into code c lies (c - 512) lsb / 1.02 from the trip
+    trip_v = -0.4e-3
+    sweep = np.arange(-0.3, 0.3, 0.05e-3)
+    codes = ideal(trip_v=trip_v, total_scale=1.02).convert(sweep)
+    expected = trip_v + (code - 512) * LSB_V * (1 / 1.02 - 1)
+    assert abs(expected - trip_v) > 4e-3
+    assert transition_offset(sweep, codes, code=code) == pytest.approx(expected, abs=0.05e-3)
 
 
 # picking a worst: unequal pairs in both orders

@@ -30,7 +30,7 @@ powers the macro down.
 ## Results
 
 The table is signoff's spec table from `signoff run signoff/bhasar.toml`, as run by `.ci/run` on
-a clean clone of commit 8b06a5e. The comparator is simulated from its drawn layout, extracted
+a clean clone of commit ce52aad. The comparator is simulated from its drawn layout, extracted
 with capacitance only by signoff; the bootstrap switches, the arrays and the sequencer are
 simulated from their schematics (the sequencer cosimulated from its RTL, or as synthesised kit
 cells in the powerdown bench), with estimated wire loads. Worst figure over tt (1.8 V, 27 C),
@@ -40,113 +40,187 @@ simulations that the model bench runs at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| code error, eight DC inputs, tt | at most 16 LSB | 5.5 LSB | tt | met |
-| code error, eight DC inputs, every corner | at most 16 LSB | 8.5 LSB | ff_hot | met |
-| code error with mismatch, one conversion of 1.05 V, three samples at tt (project row) | at most 16 LSB | 6.5 LSB | tt, sample 2 | met |
-| SNDR near Nyquist, -0.5 dBFS, model, lowest of 8 CDAC mismatch draws | at least 55 dB | 61.04 dB | ff_hot | met |
-| SNDR near Nyquist, model (stretch) | at least 58 dB | 61.04 dB | ff_hot | met |
+| code error, eight DC inputs, tt | at most 16 LSB | 6.5 LSB | tt | met |
+| code error, eight DC inputs, every corner | at most 16 LSB | 7.5 LSB | ff_hot | met |
+| code error with mismatch, one conversion of 1.05 V, three samples at tt (project row) | at most 16 LSB | 6.5 LSB | tt, sample 1 | met |
+| SNDR near Nyquist, -0.5 dBFS, model, lowest of 8 CDAC mismatch draws | at least 55 dB | 61.08 dB | ff_hot | met |
+| SNDR near Nyquist, model (stretch) | at least 58 dB | 61.08 dB | ff_hot | met |
 | model against transistors, eight DC inputs | at most 1 LSB | 1 LSB | every corner | met |
-| comparator input-referred noise at 125 C (estimate from .noise) | at most 0.6 mV | 0.151 mV | ss_cold | met |
-| offset after calibration, every sample | at most 1.5 mV | 1.02 mV | ff_hot, sample 10 | met |
-| offset before calibration, sigma (reported) | | 3.62 to 3.84 mV | | reported |
-| offset before calibration, mean of the samples (reported) | | -0.39, -0.63, -0.83 mV | ss_cold, tt, ff_hot | reported |
-| offset before calibration without mismatch, the model bench's offset run (reported) | | -0.28, -0.53, -0.78 mV | ss_cold, tt, ff_hot | reported |
-| nearer end of the bank's reach beyond zero, every sample (project row) | at least 0 | 7.9 mV | ss_cold, sample 2 | met |
-| decision time, 1 mV beyond the trip, full bank | at most 10 ns | 8.44 ns | ss_cold | met |
+| SNDR on transistors, 64-point near-Nyquist record, tt (project row) | at least 55 dB | 61.93 dB | tt | met |
+| model's SNDR against the transistors' on the same record, tt (project row) | at most 1.5 dB | 0.96 dB | tt | met |
+| comparator input-referred noise at 125 C (estimate from .noise) | at most 0.6 mV | 0.148 mV | ss_cold | met |
+| offset after calibration, every sample | at most 1.5 mV | 0.62 mV | ff_hot, sample 20 | met |
+| residual over half a step plus 62.5 uV, every sample (project row) | at most 1 | 0.90 | ff_hot, sample 20 | met |
+| mean of the signed residuals (project row) | within ±0.1 mV | +0.013 mV | tt | met |
+| bracket of the residual's search, every sample (project row) | at most 0.1 mV | 0.016 mV | every corner | met |
+| ramp's trip against the search's, over half of both brackets (project row) | at most 1 | 1.17 | ff_hot, sample 3 | open: listed |
+| offset before calibration, sigma (reported) | | 3.20 to 3.25 mV | | reported |
+| offset before calibration, mean of the samples (reported) | | +0.58, +0.71, +0.85 mV | ss_cold, tt, ff_hot | reported |
+| offset before calibration without mismatch, the model bench's offset run (reported) | | +0.47, +0.66, +0.91 mV | ss_cold, tt, ff_hot | reported |
+| nearer end of the bank's reach beyond zero, every sample (project row) | at least 0 | 8.37 mV | ss_cold, sample 7 | met |
+| comparator's kick on its floating inputs, one decision (project row) | at most 0.12 mV | 0.008 mV | ff_hot | met |
+| shorted trip against driven trip (project row) | at most 0.1 mV | 0.016 mV | tt | met |
+| decision time, 1 mV beyond the trip, full bank | at most 10 ns | 8.34 ns | ss_cold | met |
+| decision time with 10% margin (project row) | at most 9 ns | 8.34 ns | ss_cold | met |
 | power-down release to first valid code | at most 4 us | 3.01 us | ff_hot | met |
-| power-down supply and reference current | at most 2 uA | 0.876 uA | ff_hot | met |
-| total power at 1 MS/s, sequencer by library estimate | at most 140 uW | 81.5 uW | tt | met |
+| power-down supply and reference current | at most 2 uA | 0.874 uA | ff_hot | met |
+| the same, with junction geometry on the sequencer's kit cells (project row) | at most 2 uA | 0.864 uA | ff_hot | met |
+| total power at 1 MS/s, sequencer by library estimate | at most 140 uW | 81.4 uW | tt | met |
 | largest voltage across a bootstrap-switch device (project row) | at most 1.98 V | 2.07 V | ff_hot | open: listed |
 | sequencer bench, RTL and routed netlist with slow-corner delays | 0 failures | 0 | | met |
 | routed sequencer, worst setup slack, slow and fast corners, 5% derate | at least 0 | 14.62 ns | | met |
 | routed sequencer, worst hold slack | at least 0 | 0.136 ns | | met |
 | routed sequencer, routing DRC and antenna violations | 0 | 0 | | met |
-| offset drift with the code held from 27 C (stretch) | at most 2.3 mV | 2.34 mV | tt | missed, expected |
+| offset drift with the code held from 27 C (stretch) | at most 2.3 mV | 1.84 mV | tt, sample 3 | met |
 
 `signoff run signoff/comparator.toml` in the same CI run signs off the drawn comparator alone:
 DRC (KLayout deck and Magic), LVS against spice/comparator.spice, the capacitance extraction
-and decision_time on it, 8.44 ns at ss_cold, 3.93 ns at tt and 2.53 ns at ff_hot, with its
-planted layout fault caught by LVS. Of the converter's three planted faults, the half-sized
-CDAC weight (tests/faults/cdac_half_weight.patch) is caught by the model's SNDR row and the
-search reading the comparator with the wrong sense (tests/faults/search_wrong_sense.patch) by
-the sequencer bench; the longer latch tail (tests/faults/latch_tail_length.patch) is not
-caught and is listed.
+and decision_time on it, 8.35 ns at ss_cold, 3.88 ns at tt and 2.50 ns at ff_hot, with its planted layout fault caught by LVS. Of the
+converter's four planted faults, the half-sized CDAC weight (tests/faults/cdac_half_weight.patch)
+is caught by the model's SNDR row, the search reading the comparator with the wrong sense
+(tests/faults/search_wrong_sense.patch) by the sequencer bench, and the clock strap drawn beside
+an input without its shield (tests/faults/clock_strap_unshielded.patch) by the kick bench's
+shorted-trip row; the longer latch tail (tests/faults/latch_tail_length.patch) is not caught and
+is listed. A clock edge's kick on the inputs cancels over a whole cycle, so the strap fault does
+not move the decision's kick but moves the shorted trip from the driven one (0.08 to 0.22 mV
+over the three corners in the CI run's faults check, missing the row at two).
+
+**SNDR on transistors** (the bench `sndr_transistors`, model/transistor_sndr.py): the whole
+converter on transistors converts a 64-point coherent sine of 31/64 MHz at -0.5 dBFS, each side
+through 1 kohm, in eight decks of eight conversions that run side by side at reltol=1e-5. Each
+deck holds its inputs at the common mode until the wake-up search ends, so all eight calibrate
+to the same code, which the bench checks, and the sine ramps in before the deck's first sample.
+The bench runs the model's block decks too and converts the same input values with the model,
+without noise since the transient has none. In the CI run at tt: an SNDR of 61.93 dB, an SFDR of 71.60 dB and 9.99 effective bits, with calibration code 31 in every deck; the model gave 60.96 dB on the same input values, 0.96 dB from the transistors.
+
+`make sndr-transistors` runs the same bench on a 128-point record (63/128 MHz, eight decks of
+sixteen conversions) at every corner and writes doc/sndr_transistors.rst, at b2f2d5e:
+
+| Corner | Calibration code | SNDR | SFDR | ENOB | Model SNDR | Gap |
+|---|---|---|---|---|---|---|
+| tt | 31 | 61.72 dB | 72.08 dB | 9.96 | 61.48 dB | 0.24 dB |
+| ss_cold | 31 | 59.95 dB | 71.04 dB | 9.67 | 61.55 dB | 1.60 dB |
+| ff_hot | 31 | 60.98 dB | 71.29 dB | 9.84 | 61.57 dB | 0.59 dB |
+
+At ss_cold the transistors lie 1.60 dB under the model, over the 1.5 dB aimed at. The model has
+no sampling distortion and no settling beyond what the array's steps hold: the transistors'
+harmonics (second to ninth, aliased into the 128 bins) lie 3.2 dB above the model's there
+(-68.1 against -71.3 dBc), and the rest of the error 1.3 dB above it (-60.7 against
+-62.0 dBc), read from the record's codes.csv. The bootstrap switch's distortion and the slower
+drivers and reference at ss_cold are the terms that the model lacks; neither was simulated
+apart. The row sndr_model_gap is judged at tt only, in CI.
+
+**Comparator kick** (the bench `kick`, model/kick.py): the comparator's inputs float on the top
+plates through a conversion, so its own edges can move them. The kick deck loads each input with
+an array's capacitance, samples it, and makes sixteen decisions of alternating and repeated sign
+on the floating inputs; a decision's kick is how far the input difference moves from the cycle
+before it to the next. The trip deck runs the wake-up search and then finds the trip at its code
+with trim, once with the inputs driven apart and once shorted as in the search, through an
+offset source in series with one side's input-pair gates, in 15.6 uV steps. In the CI run:
+a decision's kick of 0.006, 0.002 and 0.008 mV and a shorted trip 0.016, 0 and 0 mV from the driven one at tt, ss_cold and ff_hot. The first drawn comparator left 1.45 mV at tt after a changed decision and put the
+shorted trip 0.48 mV from the driven one (`signoff sim signoff/bhasar.toml kick --corner tt` at
+9a17953), which cancelled the wake-up search's trim.
 
 **Model** (model/, the bench `model`): each weight's top-plate step, Ct and Cp come from a
 simulation of the analog top level with its sequencer lines driven by the deck (the cdac
 deck that model/blocks.py writes), the comparator's calibrated residual and noise estimate from
-the offset and noise decks, all at the bench's corner; the model then runs the SAR search with
-kT/C and the comparator's noise on a 4096-point coherent sine of 497.8 kHz at -0.5 dBFS, for
-eight fixed-seed CDAC mismatch draws by the kit's law for cap_mim_m3_1 (0.47% over the square
-root of the area). The same bench runs the adc deck on transistors and compares its eight codes
-with the model's. In the CI run:
+the offset and noise decks, and its kick after a changed and after a repeated decision from the
+kick deck, all at the bench's corner; the model then runs the SAR search with kT/C and the
+comparator's noise and kick on a 4096-point coherent sine of 497.8 kHz at -0.5 dBFS, for eight
+fixed-seed CDAC mismatch draws by the kit's law for cap_mim_m3_1 (0.47% over the square root of
+the area). The same bench runs the adc deck on transistors and compares its eight codes with
+the model's. In the CI run:
 
-| Corner | Cu | Cp (p, n) | Ct/(Ct+Cp) | noise | residual | SNDR lowest / nominal | SFDR lowest | model minus transistors, eight inputs |
-|---|---|---|---|---|---|---|---|---|
-| tt | 5.444 fF | 73.3, 74.8 fF | 0.9870 | 0.112 mV | -0.539 mV | 61.30 / 61.36 dB | 79.5 dB | 0, 0, 0, 0, 0, 0, +1, 0 |
-| ss_cold | 6.790 fF | 73.2, 75.2 fF | 0.9896 | 0.083 mV | -0.332 mV | 61.45 / 61.51 dB | 82.5 dB | -1, 0, 0, +1, 0, -1, -1, 0 |
-| ff_hot | 4.304 fF | 73.1, 74.4 fF | 0.9837 | 0.151 mV | -0.464 mV | 61.04 / 61.23 dB | 77.0 dB | 0, 0, -1, 0, 0, -1, -1, -1 |
+| Corner | Cu | Cp (p, n) | Ct/(Ct+Cp) | noise | residual | kick, changed decision | SNDR lowest / nominal | SFDR lowest | model minus transistors, eight inputs |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.446 fF | 79.2, 78.3 fF | 0.9860 | 0.109 mV | +0.164 mV | -0.006 mV | 61.22 / 61.30 dB | 79.9 dB | 0, +1, 0, +1, 0, 0, +1, 0 |
+| ss_cold | 6.790 fF | 79.1, 78.6 fF | 0.9887 | 0.083 mV | +0.055 mV | -0.002 mV | 61.44 / 61.49 dB | 82.2 dB | 0, 0, 0, 0, 0, 0, +1, 0 |
+| ff_hot | 4.304 fF | 79.1, 77.8 fF | 0.9824 | 0.145 mV | +0.555 mV | -0.008 mV | 61.08 / 61.17 dB | 77.6 dB | 0, 0, 0, 0, 0, 0, 0, -1 |
 
-The model's gain from Cp alone accounts for the transistors' code errors: the largest, at
-±1.05 V, lies within one code of the model at every corner. At ff_hot the transistors read one
-code above the model on four of the eight inputs, an offset of about half an LSB that the model
-does not hold. The model has no sampling distortion and no reference settling beyond what the
-steps hold, so its SNDR bounds the transistors' from above; SNDR was not simulated on
-transistors.
+The model has no sampling distortion and no reference settling beyond what the steps hold. The
+offset figures (raw offset, residual, step and reach) are computed by the offset deck itself from
+its trip searches; model/measure.py's transition_offset, which reads an offset from the codes of
+a sweep, serves the model's own test cases.
 
 **Long records** (outside CI, doc/): `make sndr` (doc/sndr.rst) runs the model bench at every
-corner and then the model on 16384-point records for 200 mismatch draws at each corner; the
-recorded page read the model bench's folders of the CI run above instead of running them again,
-and gives an SNDR of 60.84 dB at the lowest (ff_hot; 61.12 at tt, 61.33 at ss_cold) and an SFDR of at least 74.8 dB; `make drift` (doc/drift.rst) calibrates
-5000 input-pair mismatch samples at 27 C with the comparator's parameters from the offset deck
-at -40, 27 and 125 C and holds the code: the worse of -40 and 125 C over 2.3 mV in 3.3% of the samples, 2.12 mV at the 95th percentile and 4.18 mV at the largest.
+corner and then the model on 16384-point records for 200 mismatch draws at each corner;
+the page reads the model bench's folders of the CI run above instead of running them again, and gives an SNDR of 60.88 dB at the lowest (ff_hot; 61.07 at tt, 61.33 at ss_cold) and an SFDR of at least 74.8 dB. `make drift` (doc/drift.rst) calibrates 5000 input-pair mismatch samples at 27 C
+with the comparator's parameters from the offset deck at -40, 27 and 125 C and holds the code:
+the worse of -40 and 125 C over 2.3 mV in 3.3% of the samples, 2.12 mV at the 95th percentile
+and 4.18 mV at the largest (recorded at 48a8c93 on the first drawn comparator, not run again).
 
-**Calibration coverage** (scripts/coverage.py on the same run's offset samples):
-the bank corrects raw offsets from -(trip at code 63 - raw) to +(raw - trip at code 0); the
-coverage is the distance from the mean raw offset to each end, in sigma.
+**Offset calibration**: the residual is read by a forced search at the calibrated code in
+15.6 uV steps, bracketed by the region between the highest level decided low and the lowest
+decided high over all its decisions; a slow ramp in conversion mode checks it. In the CI run the signed residuals span -0.38 to +0.39 mV at tt, -0.23 to +0.25 mV at ss_cold and -0.62 to +0.59 mV at ff_hot, with means of +0.013, -0.013 and -0.009 mV: the search rounds. Every bracket is 0.016 mV. The ramp agrees with the search within half of both brackets in 59 of the 60 samples; at ff_hot in sample 3 the two lie 0.046 mV apart, 7 uV beyond, which is listed.
+
+**Calibration coverage** (scripts/coverage.py on the offset samples): the bank corrects raw
+offsets from -(trip at code 63 - raw) to +(raw - trip at code 0); the coverage is the distance
+from the mean raw offset to each end, in sigma.
 
 | Corner | Samples | Raw sigma | Raw mean | Coverage, positive / negative side |
 |---|---|---|---|---|
-| ss_cold | 20 (CI) | 3.62 mV | -0.39 mV | 4.24 / 4.17 sigma |
-| ss_cold | 40 (seed 2) | 2.83 mV | +0.26 mV | 5.17 / 5.55 sigma |
-| ss_cold | 60 pooled | 3.10 mV | +0.05 mV | 4.80 / 5.00 sigma |
-| tt | 20 (CI) | 3.71 mV | -0.63 mV | 6.51 / 6.79 sigma |
-| ff_hot | 20 (CI) | 3.84 mV | -0.83 mV | 9.56 / 10.6 sigma |
+| ss_cold | 20 (CI) | 3.20 mV | +0.58 mV | 4.50 / 5.01 sigma |
+| ss_cold | 80 (seed 2) | 2.65 mV | +0.45 mV | 5.48 / 6.03 sigma |
+| ss_cold | 100 pooled | 2.75 mV | +0.47 mV | 5.27 / 5.81 sigma |
+| tt | 20 (CI) | 3.20 mV | +0.71 mV | 7.14 / 8.32 sigma |
+| ff_hot | 20 (CI) | 3.25 mV | +0.85 mV | 10.8 / 13.1 sigma |
 
-The held-out run is `signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 40 --seed 2`.
-At ss_cold the CI's samples give less than the 4.5 sigma aimed at; the item is listed in
-signoff/pending. The residual of every sample lies between minus one step and zero: the wake-up
-search truncates rather than rounds, which is also listed.
+The held-out run is `signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 80 --seed 2`
+on the redrawn comparator at b2f2d5e's design. At ss_cold the CI's 20 samples give 4.495 sigma
+on the positive side, just under the 4.5 sigma aimed at; the item is listed in signoff/pending.
 
-**Drift**: At tt the largest offset over the two temperatures is 2.34 mV in the worst of 20 fixed-seed samples (sample 17), 1.03 mV in the median sample and 0.47 mV in the best (clean-clone CI run of 8b06a5e, extracted comparator, schematic elsewhere), over the 2.3 mV stretch row, as the plan expected. The bank's correction follows the pair's Veff, which moves with
+**Drift**: at tt the largest offset over -40 and 125 C with the code held from 27 C is 1.84 mV in the worst of 20 fixed-seed samples (sample 3), under the 2.3 mV stretch row, against 2.34 mV on the first drawn comparator (clean-clone CI run of 8b06a5e). The bank's correction follows the pair's Veff, which moves with
 temperature; a background calibration is the cure. The row gates nothing.
 
-**Bootstrap stress**: at ff_hot a full-scale step between samples puts 2.07 V for 15.5 ns of
+**Bootstrap stress** (clean-clone CI run of ce52aad): at ff_hot a full-scale step between samples puts 2.07 V for 15.5 ns of
 each 2 us frame of the stress bench on the switch's internal timing nodes, which the boost
 edge lifts about 90 mV above the 1.98 V supply; the sampling device's gate stays within 1.98 V
 of the top plate and the input. tt gives 1.94 V and ss_cold 1.89 V. It is listed.
 
-**Power**: the sequencer's clock gates (thirteen sky130_fd_sc_hd__dlclkp_1) took its library
-estimate from 99.05 uW (CI run of 5dd6f4b) to 43.0 uW, over the 40 uW aimed at, since the calibration code takes the
-clock with an enable after its gate failed in the drift bench's Verilator cosimulation
-(doc/design_notes.rst); the total at tt is 81.5 uW, of which the analog supply and the
-reference take the rest. OpenSTA is told each gate's enable activity from the schedule
-(flow/power.tcl), since it finds no activity on the frame counter; the counter's own switching
-is left out of the estimate. The power-down current at ff_hot rose from 0.685 uA (CI run of 5dd6f4b) to 0.876 uA with the
-gates' cells.
+**Power** (clean-clone CI run of ce52aad): the total at tt is 81.4 uW, of which the sequencer's library estimate is 43.0 uW (thirteen
+sky130_fd_sc_hd__dlclkp_1 clock gates; the calibration code takes the clock with an enable,
+doc/design_notes.rst), over the 40 uW aimed at. OpenSTA is told each gate's enable activity from
+the schedule (flow/power.tcl), since it finds no activity on the frame counter; the counter's own
+switching is left out of the estimate. signoff simulates the kit's standard cells from netlists
+without junction geometry, so the powerdown bench's post (benches/powerdown_junctions.py) reruns
+the same deck with the cells given junction areas and perimeters: 0.864 uA at ff_hot, against
+0.874 uA without.
 
-`.ci/run` took 29.0 minutes on 8 cores at 8b06a5e, ending SIGNOFF OPEN for bhasar (every
+**Bench times** in the CI run, minutes of wall time a corner from each run folder's first file
+to its log's last write, with every bench of both configurations running side by side on
+8 cores: 
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model (block decks and the adc deck) | 5.7 | 5.8 | 5.7 |
+| sndr_transistors (eight decks and the model's block decks) | 12.5 | | |
+| adc | 7.1 | 6.7 | 6.9 |
+| offset, median of 20 samples | 1.8 | 1.9 | 1.4 |
+| kick | 1.9 | 1.9 | 1.3 |
+| noise (125 C) | 0.5 | 0.6 | 0.6 |
+| decision | 1.1 | 1.0 | 1.3 |
+| powerdown, with the junction rerun | 15.2 | 14.3 | 15.1 |
+| power | 3.5 | | |
+| conversion, median of 3 samples | 3.7 | | |
+| drift, median of 20 samples | 0.5 | | |
+| stress | 4.9 | 4.2 | 3.7 |
+| sequencer, flow | 2.6, 2.0 | | |
+
+The four planted faults took 7.1 minutes together (signoff's report), and the comparator's
+configuration ran its decision bench in 1.8 minutes a corner.
+
+`.ci/run` took 43.7 minutes on 8 cores at ce52aad, ending SIGNOFF OPEN for bhasar (every
 failing item listed in signoff/pending) and SIGNOFF PASS for the comparator. The crossings of the
 ranges are recorded in doc/crossings.rst, the datasheet is doc/datasheet.rst.
 
 ![comparator layout](doc/comparator_layout.png)
 
-The comparator's layout (24.4 um by 143.3 um, layout/comparator.tcl): from the bottom, the clock
-driver, input short switch and set-reset latch; the lvt input pair in an ABBA row with shorted
-dummies in its p-tap ring; the clock switches, reset devices and the latch, mirror-symmetric
-about the centre; the precharge devices and latch pfets; the two banks interleaved in one
-point-symmetric array of 5 rows by 13 unit pairs with edge dummies, in its n-tap ring; the bank
-control inverters at the top.
+The comparator's layout (24.4 um by 142.1 um, layout/comparator.tcl): from the bottom, the clock
+driver, input short switch and set-reset latch, with the input straps at the left edge between two
+vss straps; the lvt input pair in an ABBA row with shorted dummies in its p-tap ring; the clock
+switches, reset devices and the latch, mirror-symmetric about the centre; the precharge devices
+and latch pfets; the two banks interleaved in one point-symmetric array of 5 rows by 13 unit pairs
+with edge dummies, in its n-tap ring; the bank control inverters at the top.
 
 ## Ports
 
@@ -190,7 +264,7 @@ corner.
 | spice/cdac.spice | one side's capacitor array and drivers, generated by scripts/gen_cdac.py |
 | spice/bhasar.spice | analog top level with estimated wire loads |
 | rtl/sequencer.sv | sequencer, with its clock gates |
-| model/ | the converter model (converter.py), its block simulations (blocks.py, spice.py), the command bench (bench.py), the measurements (measure.py) and the long records (records.py) |
+| model/ | the converter model (converter.py), its block simulations (blocks.py, spice.py), the command bench (bench.py), the measurements (measure.py), the long records (records.py), the comparator's kick bench (kick.py), and the whole converter's SNDR on transistors beside the model (transistor_sndr.py) |
 | benches/ | signoff benches and their shared drive and cosimulation files |
 | tb/ | self-checking sequencer testbench, run on the RTL and on the routed netlist (run_gate_level.sh) |
 | flow/ | synthesis to sky130_fd_sc_hd, the gate-to-transistor netlister, the library power script, and route.sh, the kit's OpenROAD flow on the sequencer |
@@ -216,6 +290,7 @@ are not met yet are listed in signoff/pending.
     make check      # pytest, then signoff run on each configuration in signoff/
     make crossings  # the blocks' shortest benches at the crossing corners (outside CI)
     make sndr       # the model bench at every corner, then doc/sndr.rst (outside CI)
+    make sndr-transistors  # SNDR on transistors, 128 points at every corner, then doc/sndr_transistors.rst (outside CI)
     make drift      # the offset deck at -40, 27 and 125 C, then doc/drift.rst (outside CI)
     make flow       # the sequencer through the OpenROAD flow, in build/flow/
     make gate-level # the sequencer bench on the routed netlist with slow-corner delays
