@@ -98,7 +98,8 @@ Ports
    * - valid
      - output
      - vddd
-     - high for one clock cycle when data changes
+     - high for frame cycle 14 of every conversion frame, one clock cycle, whether the code
+       changed or not; data takes the new code at its rising edge
    * - ready
      - output
      - vddd
@@ -377,7 +378,12 @@ mismatch samples at each corner.
 
 The noise row runs each corner's process and supply at 125 C. ngspice's devices are silent in
 transient, so the comparator's noise is an estimate from .noise at the pre-amplifier's
-mid-integration point over its integration bandwidth. The mismatch conversion row includes the
+mid-integration point, integrated from 1 kHz to 1/(2 tint). tint is taken in the noise deck's
+transient from the clock edge to the latch's decision, so it holds the latch's regeneration as
+well as the pre-amplifier's integration: the bandwidth is narrower than the integration alone
+sets, and the estimate may read 1.2 to 1.5 times low. The latch's own noise during regeneration
+is left out. Read 1.5 times low, the highest corner's estimate would still lie under half of
+the 0.6 mV row. The mismatch conversion row includes the
 mismatch of the arrays and the comparator and was run at tt alone. The total power at tt is
 33.4 uW from the analog supply, 5.0 uW from vref and 43.0 uW for the sequencer by
 OpenSTA's estimate from the kit's Liberty, with each clock gate's enable activity stated from the

@@ -48,7 +48,7 @@ simulations that the model bench runs at each corner.
 | model against transistors, eight DC inputs | at most 1 LSB | 1 LSB | every corner | met |
 | SNDR on transistors, 64-point near-Nyquist record, tt (project row) | at least 55 dB | 61.93 dB | tt | met |
 | model's SNDR against the transistors' on the same record, tt (project row) | at most 1.5 dB | 0.96 dB | tt | met |
-| comparator input-referred noise at 125 C (estimate from .noise) | at most 0.6 mV | 0.148 mV | ss_cold | met |
+| comparator input-referred noise at 125 C (estimate from .noise to 1/(2 tint), tint clock edge to decision; the latch's regeneration noise left out, so it may read 1.2 to 1.5 times low) | at most 0.6 mV | 0.148 mV | ss_cold | met |
 | offset after calibration, every sample | at most 1.5 mV | 0.62 mV | ff_hot, sample 20 | met |
 | residual over half a step plus 62.5 uV, every sample (project row) | at most 1 | 0.90 | ff_hot, sample 20 | met |
 | mean of the signed residuals (project row) | within ±0.1 mV | +0.013 mV | tt | met |
@@ -234,7 +234,7 @@ with edge dummies, in its n-tap ring; the bank control inverters at the top.
 | clk | input | vddd | 16 MHz, 50% duty |
 | pd | input | vddd | power-down when high, asynchronous. Must be held high from the start of every power-up until both supplies are in range |
 | data[9:0] | output | vddd | offset-binary code, 512 at zero input |
-| valid | output | vddd | high for one clock cycle when data changes |
+| valid | output | vddd | high for frame cycle 14 of every conversion frame, one clock cycle, whether the code changed or not; data takes the new code at its rising edge |
 | ready | output | vddd | high once calibration is done and conversions run |
 
 The sequencer has no power-on reset. pd high is its only reset, so a macro whose pd is tied low
