@@ -236,10 +236,42 @@ Three attempts, each measured with the stress and switch_settling benches:
    the input at ff_hot, against 0.52 mV on the first switch.
 
 The sampling device's gate now stays within 1.98 V of the top plate and the input. The
-remaining 2.07 V is on the switch's internal timing nodes (sample_late, drop, release) to
-ground, which rise about 90 mV above the 1.98 V supply as the boost edge couples into them
-through the kick and release devices; the boost capacitor's top side reaches 2.01 V over its
-gate driver. It stays listed in signoff/pending with its figure and duration.
+remaining 2.07 V is not the boost edge but the overshoot of the switch's timing logic at the
+clock edges: a node held at vdda by a device that its own input edge is turning off is lifted
+through gate-drain overlap, and a node held at ground is pulled under it. In the stress run at
+ff_hot (signoff sim signoff/bhasar.toml stress --corner ff_hot, its run log in
+build/signoff/bhasar.sim.stress/spec/stress/ff_hot) sample_late reads 2.072 V to ground, the
+buffer nfet's drain-source, as the clock falls at the end of the 1.2 V sample: the inverter's
+output and the drop nand's output rise under it while the buffer pfet that holds it turns off.
+drop reads 2.069 V as sample_late rises under it at the start of a sample, connect_gate 2.060 V
+through the kick and release devices at the same edge, release 2.049 V as hold_late rises under
+it at the end, and the clock inverter's own output 2.005 V as the clock rises. The same
+overshoot sets the figure at tt, 1.937 V on sample_late over the 1.8 V supply (the same command
+at tt). The deck prints the pairs above 1.99 V; those below are named from the same deck with
+its print threshold lowered.
+
+Three further attempts, each on the stress bench at ff_hot with the attempt's netlist
+(signoff sim signoff/bhasar.toml stress --corner ff_hot):
+
+4. A 1 um by 1 um nfet gate from sample_late to the clock, whose falling edge takes sample_late
+   down while the edges under it lift it, and a 2 um by 2 um nfet gate from release to ground.
+   sample_late stays under 1.99 V and release reaches 2.009 V, but the figure moves to drop:
+   2.072 V for 16.7 ns.
+5. As 4, with the buffer pfet at 0.42 um by 0.8 um, so that sample_late rises more slowly under
+   drop and connect_gate: 2.053 V for 18.6 ns, now connect_gate to vdda across the release
+   device, as connect_gate, tied to the bottom plate, is pulled under ground at the end of
+   sampling by the gate discharge, which drags the boost capacitor down through the connect
+   device, and by the kick device's falling gate.
+6. As 5, with the bottom-plate pull-down at 2 um: 2.040 V for 19.2 ns, still connect_gate to
+   vdda. At tt 1.889 V, at ss_cold 1.909 V, there on the protect device as before (the same
+   command at tt and ss_cold). The held error varies by 0.036 mV over the input at ff_hot, and
+   the sampled value lies within 0.00014 mV of the input at ss_cold (signoff sim
+   benches/crossings.toml switch_settling --corner ff_hot, and --corner ss_cold).
+
+The figure cannot reach 1.98 V at ff_hot, where the supply itself is 1.98 V: any gate on the
+clock lifts its output above the supply as the clock rises, and the clock inverter's output
+reads 2.005 V in each attempt above; capacitance and stronger holds only make the overshoot
+smaller. The switch is kept as it was, and the row stays listed in signoff/pending.
 
 Comparator clock glitched on the routed netlist
 -----------------------------------------------
