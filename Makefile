@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM := build/cosim/sequencer_cosim.vvp build/cosim/offset_cosim.vvp build/cosim/kick_cosim.vvp build/cosim/drift_cosim.so
 SEQUENCER := build/sequencer/sequencer_syn.v build/sequencer/sequencer.spice
-LAYOUT := build/layout/comparator.gds
+LAYOUT := build/layout/comparator.gds build/layout/bootstrap_switch.gds
 
 .PHONY: all run check crossings sndr sndr-transistors drift flow gate-level layout plot datasheet-plots clean
 
@@ -97,19 +97,28 @@ check: all
 	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
 	done; exit $$status
 
-# the comparator's layout; Magic ends well even when its script fails, so the GDS must exist
+# the drawn blocks' layouts; Magic ends well even when its script fails, so the GDS must exist
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/comparator.tcl
+build/layout/comparator.gds: layout/comparator.tcl
 	rm -f $@
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@
 
-plot: doc/comparator_layout.png
+build/layout/bootstrap_switch.gds: layout/bootstrap_switch.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bootstrap_switch.tcl < /dev/null > build/layout/bootstrap_switch.log 2>&1
+	test -s $@
 
-doc/comparator_layout.png: $(LAYOUT) layout/plot.py
+plot: doc/comparator_layout.png doc/bootstrap_switch_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+doc/bootstrap_switch_layout.png: build/layout/bootstrap_switch.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 400 630
 
 # the datasheet's plots from a recorded run folder, with matplotlib in $(PYTHON_EXE)
 RUN ?= build/signoff/bhasar
