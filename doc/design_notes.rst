@@ -307,3 +307,42 @@ doc/sndr_transistors.rst). The gap at ss_cold, 1.60 dB, is over the 1.5 dB aimed
 transistors' harmonics lie 3.2 dB above the model's and the rest of the error 1.3 dB above it,
 which points at the sampling switch's distortion and the drivers' and reference's settling at
 ss_cold, none of which the model holds.
+
+Bootstrap switch drawn: couplings into the input and the top plate
+------------------------------------------------------------------
+
+The drawn switch (layout/bootstrap_switch.tcl) keeps the gate and boost nets above the sampling
+row and runs vin and vout only in the bottom channel. Its extraction gives these couplings into
+the two signal nets, in fF (``signoff extract signoff/bootstrap_switch.toml bootstrap_switch``,
+then the capacitors on vin or vout in build/extracted/bootstrap_switch.spice):
+
+========================  =======  =======
+net                       vin      vout
+========================  =======  =======
+gate                      0.142    0.043
+boost_bottom              0.098    0.004
+boost_top                 none     none
+connect_gate              none     none
+sample_late               none     none
+drop                      none     none
+release                   none     none
+vdda                      none     0.092
+vin                                0.457
+vss                       1.435    0.817
+========================  =======  =======
+
+No boost edge reaches the top plate through the wiring. The 0.043 fF from the gate lies in the
+sampling device's own cell (0.037 fF from its poly to each diffusion strip, extracted from a lone
+generated nfet_01v8 of 2 um by 0.15 um). Removed from the extracted netlist, it moves the held
+error by 0.016 to 0.025 mV and its spread over the input at ff_hot from 0.060 to 0.055 mV, and
+all of the wiring capacitance together moves that spread to 0.042 mV, as on the schematic (plain
+ngspice runs of the switch_held deck that signoff wrote). Of the 0.457 fF from vin to vout,
+0.33 fF lies between the same device's two diffusion strips. In hold it passes 8e-5 of an input
+change onto the 5.5 pF side, 0.1 mV for a 1.2 V change. Near Nyquist that is at most 0.2 mV
+differential over a conversion, nearly linear in the input, against the 1.51 mV rms of noise and
+distortion that 55 dB allows, so the drawing was left as it is.
+
+The switch_held deck first ran at ngspice's default reltol and read 0.23 mV at ff_hot on the
+schematic. The deck now sets reltol=1e-5, which gives 0.042 mV there, and reltol=1e-6 gives
+0.041 mV (``signoff sim signoff/bootstrap_switch.toml switch_held --corner ff_hot --schematic``,
+the second figure from the same deck run by hand).
