@@ -235,11 +235,9 @@ proc pin {net layer x y} {
     port make [incr ::port_number]
 }
 
-
-# Bootstrapped sampling switch, one drawn cell for both array sides. From the bottom edge: the
-# input and top-plate tracks, the sampling device and the follower, the boost devices, the
+# from the bottom edge: input and top-plate tracks, sampling device and follower, boost devices,
 # timing logic; the boost capacitor beside the boost devices, the steadying capacitor above it.
-# The gate and boost nets stay above the switch row; vin and vout stay in the bottom channel.
+# the gate and boost nets stay above the switch row, and vin and vout in the bottom channel
 set xedge -7.8
 set xvss -7.3
 set xvdd 7.3
