@@ -323,18 +323,18 @@ gate                      0.142    0.043
 boost_bottom              0.098    0.004
 boost_top                 none     none
 connect_gate              none     none
-sample_late               none     none
+sample_late               0.005    none
 drop                      none     none
 release                   none     none
 vdda                      none     0.092
 vin                                0.457
-vss                       1.435    0.817
+vss                       1.388    0.817
 ========================  =======  =======
 
 No boost edge reaches the top plate through the wiring. The 0.043 fF from the gate lies in the
 sampling device's own cell (0.037 fF from its poly to each diffusion strip, extracted from a lone
 generated nfet_01v8 of 2 um by 0.15 um). Removed from the extracted netlist, it moves the held
-error by 0.016 to 0.025 mV and its spread over the input at ff_hot from 0.060 to 0.055 mV, and
+error by 0.016 to 0.026 mV and its spread over the input at ff_hot from 0.071 to 0.067 mV, and
 all of the wiring capacitance together moves that spread to 0.042 mV, as on the schematic (plain
 ngspice runs of the switch_held deck that signoff wrote). Of the 0.457 fF from vin to vout,
 0.33 fF lies between the same device's two diffusion strips. In hold it passes 8e-5 of an input
@@ -346,3 +346,22 @@ The switch_held deck first ran at ngspice's default reltol and read 0.23 mV at f
 schematic. The deck now sets reltol=1e-5, which gives 0.042 mV there, and reltol=1e-6 gives
 0.041 mV (``signoff sim signoff/bootstrap_switch.toml switch_held --corner ff_hot --schematic``,
 the second figure from the same deck run by hand).
+
+Drawn switch lifted its timing nodes above the supply
+-----------------------------------------------------
+
+In the first drawing the sample_late and hold_late straps ran side by side on metal3 for about
+30 um, 0.5 um apart, and coupled 3.5 fF. hold_late rises at the end of sampling while
+sample_late is still high, and sample_late rises at the start while hold_late is high, so each
+edge lifted the other. With the extracted switch, the stress bench gave 2.10 V for 24.5 ns at
+ff_hot on sample_late, against 2.07 V on the schematic (``signoff sim signoff/bhasar.toml
+stress --corner ff_hot``). The vss strap now runs between the two straps, and the logic
+channels put release beside vss, starve, sample and vdda, away from the nets that rise at the end of
+sampling. The same bench now gives 2.05 V for 23.7 ns. The largest peaks are drop, release and
+sample_late at 2.05 V, and hold_late stays at 2.00 V.
+
+The coupling had also delayed sample_late's fall at the end of sampling, which kept the held
+error more even over the input. Restoring the 3.5 fF alone in the redrawn extraction gives a
+spread of 0.026 mV at ff_hot against 0.071 mV without it (plain ngspice runs of the switch_held
+deck). The row is met at 0.073 mV (``signoff sim signoff/bootstrap_switch.toml switch_held
+--corner ff_hot``), and a later fall of sample_late in the schematic could buy that back.

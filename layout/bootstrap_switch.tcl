@@ -239,7 +239,7 @@ proc pin {net layer x y} {
 # timing logic; the boost capacitor beside the boost devices, the steadying capacitor above it.
 # the gate and boost nets stay above the switch row, and vin and vout in the bottom channel
 set xedge -7.8
-set xvss -7.3
+set xvss -6.5
 set xvdd 7.3
 
 # sampling device and follower: their gates meet in the channel above, their diffusions below;
@@ -280,7 +280,7 @@ row p up c2 c3 {
     {xceiling 0.42 0.35 drop discharge vdda 4.0}
 } 5.2
 set cursor [expr {max($cursor, $top)}]
-channel c3 {gate connect_gate sample_late drop sample_bar dropped starve hold_slow release late hold_late vss}
+channel c3 {gate connect_gate sample_late drop sample_bar dropped hold_slow late hold_late starve release vss}
 
 # timing logic: n devices below, p devices above, sharing the gate channel
 set ncol {}
@@ -299,9 +299,9 @@ foreach {x n p} {
     lappend pcol [concat $p $x]
 }
 row n up c3 l1 $ncol -6.4
-channel l1 {sample sample_bar sample_late release hold_slow}
+channel l1 {sample_bar sample_late hold_slow sample release}
 row p down l2 l1 $pcol -6.4
-channel l2 {vdda sample_bar sample_late drop hold_slow release hold_late}
+channel l2 {sample_bar drop hold_late hold_slow sample_late vdda release}
 
 # the bottom-plate release's delay: starved pull-down and its gate capacitor, gates on a channel
 # of their own, clear of the logic's stubs
@@ -318,7 +318,9 @@ strap vdda $xvdd
 strap boost_bottom -3.9
 strap gate -0.6
 strap connect_gate -1.6
-strap sample_late -6.2
+# the vss strap parts sample_late and hold_late, whose opposite edges lifted each other above
+# vdda; side by side they coupled 3.5 fF
+strap sample_late -7.5
 strap hold_late -5.5
 strap drop 6.0
 strap sample_bar -4.8
