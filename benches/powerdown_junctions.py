@@ -2,7 +2,13 @@
 
 signoff simulates the kit's standard cells from their own netlists, which have none, so the
 deck's figure holds no junction leakage in the sequencer. This reruns the same deck in the
-same folder with a copy of those cells that has it, and prints junctions_current_ua."""
+same folder with a copy of those cells that has it, and prints junctions_current_ua.
+
+powerdown_junctions.py --corners ff_hot reruns at those corners only, the corners of the rows
+that judge the figure: junction leakage grows about tenfold every 30 C, so the rerun bears on
+the hot corner alone (0.864 against 0.874 uA without junctions at ff_hot, signoff sim
+signoff/bhasar.toml powerdown --corner ff_hot at 65f5bc6). Elsewhere it says that it did not
+rerun and prints no figure."""
 
 import importlib.util
 import os
@@ -24,6 +30,15 @@ def cells_to_spice():
 
 
 def main():
+    corners = None
+    if sys.argv[1:2] == ["--corners"] and len(sys.argv) == 3:
+        corners = sys.argv[2].split(",")
+    elif len(sys.argv) != 1:
+        sys.exit("usage: powerdown_junctions.py [--corners NAME,NAME]")
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corners is not None and corner not in corners:
+        print(f"no junction rerun at {corner}: its rows hold at {', '.join(corners)}")
+        return
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(folder, "run.sp")) as handle:
         deck = handle.read()

@@ -239,8 +239,7 @@ The sampling device's gate now stays within 1.98 V of the top plate and the inpu
 remaining 2.07 V is not the boost edge but the overshoot of the switch's timing logic at the
 clock edges: a node held at vdda by a device that its own input edge is turning off is lifted
 through gate-drain overlap, and a node held at ground is pulled under it. In the stress run at
-ff_hot (signoff sim signoff/bhasar.toml stress --corner ff_hot, its run log in
-build/signoff/bhasar.sim.stress/spec/stress/ff_hot) sample_late reads 2.072 V to ground, the
+ff_hot (signoff sim signoff/bhasar.toml stress --corner ff_hot) sample_late reads 2.072 V to ground, the
 buffer nfet's drain-source, as the clock falls at the end of the 1.2 V sample: the inverter's
 output and the drop nand's output rise under it while the buffer pfet that holds it turns off.
 drop reads 2.069 V as sample_late rises under it at the start of a sample, connect_gate 2.060 V
