@@ -20,7 +20,8 @@ From the levels T_1 to T_1023, with the end-point LSB = (T_1023 - T_1) / 1022,
 
 and a code that no input reaches has T_(c+1) = T_c, a DNL of -1.
 
-Prints dnl_lsb and inl_lsb (the largest magnitudes), missing_codes, and lsb_mv.
+Prints dnl_lsb and inl_lsb (the largest magnitudes) with the codes where they lie (dnl_code,
+inl_code), missing_codes, lsb_mv and the reference it was read at (vref_v).
 """
 
 import os
