@@ -19,7 +19,7 @@ rinn inn_source inn 1k
 .include benches/output_loads.spice
 
 .control
-save valid supply vref_source i(vdd) i(vref)
+save valid supply_a supply_d vref vdda vddd i(vdda_source) i(vddd_source) i(lref)
 tran 0.5n 5.8u
 let supply = @vlevel[dc]
 let half = supply/2
@@ -28,10 +28,25 @@ let half = supply/2
 meas tran start when v(valid)=$&half rise=1
 meas tran stop when v(valid)=$&half rise=3
 let span = stop - start
-meas tran supply_charge integ i(vdd) from=$&start to=$&stop
-meas tran reference_charge integ i(vref) from=$&start to=$&stop
-let analog = -supply*supply_charge/span*1e6
-let reference = -1.2*reference_charge/span*1e6
+* each supply at its source, which the 1 ohm of its feed to the macro separates from the other;
+* the reference at its pin, after the bond wire, since the package capacitor behind the bond
+* carries part of each frame's charge
+let analog_power = -v(supply_a)*i(vdda_source)
+let logic_power = -v(supply_d)*i(vddd_source)
+let reference_power = v(vref)*i(lref)
+meas tran analog_energy integ analog_power from=$&start to=$&stop
+meas tran logic_energy integ logic_power from=$&start to=$&stop
+meas tran reference_energy integ reference_power from=$&start to=$&stop
+meas tran vdda_v avg v(supply_a) from=$&start to=$&stop
+meas tran vddd_v avg v(supply_d) from=$&start to=$&stop
+let vdda_uw = analog_energy/span*1e6
+let vddd_uw = logic_energy/span*1e6
+let analog = vdda_uw + vddd_uw
+let reference = reference_energy/span*1e6
+echo vdda_v = $&vdda_v
+echo vddd_v = $&vddd_v
+echo vdda_uw = $&vdda_uw
+echo vddd_uw = $&vddd_uw
 echo analog_uw = $&analog
 echo reference_uw = $&reference
 let both = analog + reference

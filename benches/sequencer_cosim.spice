@@ -3,9 +3,10 @@
 
 * the sequencer's input cells on dec_p and dec_n, which the bridge does not load
 .include benches/decision_load.spice
-xdecision_load dec_p dec_n vddd 0 decision_load
+xdecision_load dec_p dec_n vddd vss decision_load
 
-* sequencer, cosimulated in icarus, with vddd levels; its outputs switch 1 ns after the clock
+* sequencer, cosimulated in icarus, with vddd levels; its outputs switch 1 ns after the clock.
+* The bridges' levels are taken from the board's ground, the macro's vss lies a bond wire away
 abridge_in [dec_n dec_p pd clk] [d_dec_n d_dec_p d_pd d_clk] to_digital
 asequencer [d_dec_n d_dec_p d_pd d_clk]
 + [d_sample d_short d_trim d_comp_clk d_cal5 d_cal4 d_cal3 d_cal2 d_cal1 d_cal0
@@ -29,6 +30,6 @@ abridge_out [d_sample d_short d_trim d_comp_clk d_cal5 d_cal4 d_cal3 d_cal2 d_ca
 + up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + valid ready] to_analog
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+.model to_digital adc_bridge(in_low={vddd_level/2} in_high={vddd_level/2} rise_delay=20p fall_delay=20p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_cosim.vvp"]
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
+.model to_analog dac_bridge(out_low=0 out_high={vddd_level} t_rise=0.3n t_fall=0.3n)

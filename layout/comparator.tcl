@@ -280,7 +280,7 @@ set xvdd 11.6
 set columns {}
 set output_columns {
     {{xsh3 2 0.15 short inp inn}             {xsh4 2 0.15 shortb inp inn}}
-    {{xsh1 0.42 0.15 short vss shortb}       {xsh2 0.84 0.15 short vdda shortb}}
+    {{xsh1 0.42 0.15 short vss shortb}       {xsh2 0.84 0.35 short vdda shortb}}
     {{}                                      {}}
     {{xob1 0.84 0.15 qb vss dec_p}           {xob2 2.2 0.18 qb vdda dec_p}}
     {{xsr2n2 0.42 0.15 q vss qb}             {xsr2p2 1.64 0.18 q mid2 qb}}
@@ -288,7 +288,7 @@ set output_columns {
     {{xsr1n1 0.42 0.15 outn q vss}           {xsr1p1 1.26 0.15 outn mid1 vdda}}
     {{xsr1n2 0.42 0.15 qb q vss}             {xsr1p2 1.64 0.18 qb q mid1}}
     {{xob3 0.84 0.15 q dec_n vss}            {xob4 2.2 0.18 q dec_n vdda}}
-    {{xck1 1.33 0.15 comp_clk vss clkb}      {xck2 2 0.15 comp_clk vdda clkb}}
+    {{xck1 1.33 0.15 comp_clk vss clkb}      {xck2 2 0.35 comp_clk vdda clkb}}
     {{xck3 3 0.15 clkb vss clk}              {xck4a 4 0.18 clkb vdda clk}}
     {{}                                      {xck4b 4 0.18 clkb clk vdda}}
 }

@@ -6,14 +6,14 @@
 * clkb turns the latch tail on a gate delay ahead of the pre-amplifier, which is harmless
 * because the reset devices hold the latch outputs low until the pre-amplifier moves
 xck1 clkb comp_clk vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ a third wider for the longer xck4 gate
-xck2 clkb comp_clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck2 clkb comp_clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ receiver of comp_clk at vddd, which may lie 0.36 V under vdda: l=0.35 holds it off (at ff 125 C a 0.84 um pfet with its gate 0.36 V under its source conducts 9.6 uA at l=0.15, 0.012 uA at l=0.35); it only ends the decision, so its drive is not timed
 * clk edge sets the start of integration, so it is driven hard
 xck3 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.58 ps=7.58
 xck4 clk clkb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off in power-down: l=0.15 leaked 1 uA at ff 125 C, l=0.18 leaks 10 nA; w=8 keeps the ss drive
 
 * input short switch
 xsh1 shortb short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsh2 shortb short vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsh2 shortb short vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver of short at vddd: l=0.35 as xck2
 * 2 um each: equalises the two 5.6 pF arrays in about 4 ns, adds about 3 fF to each top plate
 xsh3 inp short inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh4 inp shortb inn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,7 +83,7 @@ xbn outn_int calc0 calc1 calc2 calc3 calc4 calc5 vss trimb vdda comparator_bank
 
 .subckt comparator_inv y a vdda vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static lines: long channel, l=0.15 leaked 0.15 uA when off at ff 125 C
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static lines: long channel, l=0.15 leaked 0.15 uA when off at ff 125 C; as receiver of cal and trim at vddd it also holds off with its gate 0.36 V under vdda
 .ends comparator_inv
 
 .subckt comparator_nor2 y a b vdda vss
