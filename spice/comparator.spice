@@ -6,7 +6,7 @@
 * clkb turns the latch tail on a gate delay ahead of the pre-amplifier, which is harmless
 * because the reset devices hold the latch outputs low until the pre-amplifier moves
 xck1 clkb comp_clk vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ a third wider for the longer xck4 gate
-xck2 clkb comp_clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ receiver of comp_clk at vddd, which may lie 0.36 V under vdda: l=0.35 holds it off (at ff 125 C a 0.84 um pfet with its gate 0.36 V under its source conducts 9.6 uA at l=0.15, 0.012 uA at l=0.35); it only ends the decision, so its drive is not timed
+xck2 clkb comp_clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ receiver of comp_clk at vddd, which may lie 0.36 V under vdda: l=0.35 holds it off (at ff_hot a w=0.84 pfet with its gate 0.36 V under its source conducts 4.9 uA at l=0.15 and 4.7 nA at l=0.35: receiver_leakage bench of benches/crossings.toml); it only ends the decision, so its drive is not timed
 * clk edge sets the start of integration, so it is driven hard
 xck3 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.58 ps=7.58
 xck4 clk clkb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off in power-down: l=0.15 leaked 1 uA at ff 125 C, l=0.18 leaks 10 nA; w=8 keeps the ss drive
