@@ -307,3 +307,31 @@ doc/sndr_transistors.rst). The gap at ss_cold, 1.60 dB, is over the 1.5 dB aimed
 transistors' harmonics lie 3.2 dB above the model's and the rest of the error 1.3 dB above it,
 which points at the sampling switch's distortion and the drivers' and reference's settling at
 ss_cold, none of which the model holds.
+
+Logic lines held short receivers on with the supplies apart
+-----------------------------------------------------------
+
+Each supply may lie anywhere in 1.62 to 1.98 V. With vddd at 1.62 V and vdda at 1.98 V a
+sequencer line high at vddd leaves its receiver's pfet with its gate 0.36 V under its source.
+The arrays' dn and up inputs and the comparator's comp_clk and short inverters took the lines
+on pfet_01v8 devices of 0.15 um length; at ff_hot such a device conducts 4.9 uA at w=0.84 with
+its gate 0.36 V under its source, against 0.41 uA as pfet_01v8_hvt and 4.7 nA at 0.35 um
+(``signoff sim benches/crossings.toml receiver_leakage --corner ff_hot``). The power deck with
+the supplies apart took 187.5 uW from vdda and gave 235.6 uW in all, over the 140 uW of
+total_power (``signoff sim signoff/bhasar.toml power --corner ff_hot --at vddd_level=1.62 --at
+vdda_level=1.98`` at 5e693ee with the receivers of 6c1b68c). Every gate on a vddd line is now
+a 0.35 um pfet, or an nfet: each weight's dn line passes a receiver whose pfet is four times its
+nfet's width, its up line a least-size receiver and a second stage ahead of its lead, so that
+the s half keeps its sense; the comparator's clock and short inverters (xck2, xsh2) are 0.35 um long, as its
+bank-control and trim inverters and the bootstrap switch's sample inverters already were. The
+same run then took 42.4 uW from vdda. The receivers' stage slowed weight 8's drivers, which
+settled within 1.17 mV 5.79 ns after the logic edge at ss_cold, against 5.63 ns before; widened
+from 40 and 3 um to 56 and 4 um they settle in 4.34 ns, within the 5 ns budget
+(``signoff sim benches/crossings.toml driver_settling --corner ss_cold``).
+
+The other way round, with vddd at 1.98 V and vdda at 1.62 V, the comparator's decision line
+that is high leaves the pfets of the sequencer's input cells, kit cells of the hvt flavour, with
+their gate 0.36 V under their source. The set-reset latch holds dec_p high through power-down,
+so the power-down current rises to 1.17 uA at ff_hot, of which 0.80 uA from vddd, against
+0.87 uA with both supplies at 1.98 V; within the 2 uA of powerdown_current, so the kit cells
+stay.

@@ -48,12 +48,12 @@ def weight(k):
     dn_receiver_p = round(receiver_ratio * first_n, 2)
     up_receiver_n = minimum
     up_receiver_p = round(max(2 * minimum, receiver_ratio * up_receiver_n), 2)
-    mid_p = round(1.2 * first_p, 2)
+    mid_p = round(2.4 * first_p, 2)
     lead_p_long = round(1.2 * lead_p, 2)
     # fan-outs as gate area driven over gate area of the driving stage
     output = gate((n, 0.15), (p, 0.15))
     lead = gate((lead_n, 0.15), (lead_p_long, 0.18))
-    mid = gate((first_n, 0.15), (mid_p, 0.18))
+    mid = gate((first_n, 0.15), (mid_p, receiver_length))
     dn_receiver = gate((first_n, 0.15), (dn_receiver_p, receiver_length))
     up_receiver = gate((up_receiver_n, 0.15), (up_receiver_p, receiver_length))
     load = f"{2 ** k} half-units"
@@ -87,7 +87,8 @@ def weight(k):
     lines.append(mos(f"xum{k}n", f"up{k}_mid", f"up{k}_rx", "vss", "vss", "nfet", first_n,
                      f"as the dn receiver's nfet, fan-out {lead / mid:.1f} into the up lead"))
     lines.append(mos(f"xum{k}p", f"up{k}_mid", f"up{k}_rx", "vdda", "vdda", "pfet", mid_p,
-                     "off in power-down, when up is low: l=0.18 against leakage, a fifth wider", l=0.18))
+                     "off in power-down, when up is low: l=0.35, as at l=0.18 these stages leaked 0.22 uA "
+                     "over both arrays at ff_hot; twice the l=0.18 width for the drive", l=receiver_length))
     lines.append(mos(f"xup{k}n", f"up{k}_bar", f"up{k}_mid", "vss", "vss", "nfet", lead_n,
                      f"as the dn lead, fan-out {output / lead:.1f} into the output stage"))
     lines.append(mos(f"xup{k}p", f"up{k}_bar", f"up{k}_mid", "vdda", "vdda", "pfet", lead_p_long,
