@@ -322,16 +322,21 @@ total_power (``signoff sim signoff/bhasar.toml power --corner ff_hot --at vddd_l
 vdda_level=1.98`` at 5e693ee with the receivers of 6c1b68c). Every gate on a vddd line is now
 a 0.35 um pfet, or an nfet: each weight's dn line passes a receiver whose pfet is four times its
 nfet's width, its up line a least-size receiver and a second stage ahead of its lead, so that
-the s half keeps its sense; the comparator's clock and short inverters (xck2, xsh2) are 0.35 um long, as its
-bank-control and trim inverters and the bootstrap switch's sample inverters already were. The
-same run then took 42.4 uW from vdda. The receivers' stage slowed weight 8's drivers, which
-settled within 1.17 mV 5.79 ns after the logic edge at ss_cold, against 5.63 ns before; widened
-from 40 and 3 um to 56 and 4 um they settle in 4.34 ns, within the 5 ns budget
+the s half keeps its sense; the comparator's clock and short inverters (xck2, xsh2) are 0.35 um
+long, as its bank-control and trim inverters and the bootstrap switch's sample inverters already
+were. The same run now takes 42.2 uW from vdda, 90.4 uW in all.
+
+The receivers' stage slowed weight 8's drivers, which settled within 1.17 mV 5.79 ns after the
+logic edge at ss_cold, against 5.63 ns before; widened from 40 and 3 um to 56 and 4 um they
+settled in 4.34 ns. The up line's second stage, off in power-down with its output low, first had
+a 0.18 um pfet: the macro then drew 0.46 uA from vdda in power-down at ff_hot, against 0.25 uA
+before the receivers (powerdown_apart bench, both supplies at 1.98 V). At 0.35 um and twice the
+width it draws 0.25 uA, and weight 8 settles in 4.41 ns, within the 5 ns budget
 (``signoff sim benches/crossings.toml driver_settling --corner ss_cold``).
 
 The other way round, with vddd at 1.98 V and vdda at 1.62 V, the comparator's decision line
 that is high leaves the pfets of the sequencer's input cells, kit cells of the hvt flavour, with
 their gate 0.36 V under their source. The set-reset latch holds dec_p high through power-down,
-so the power-down current rises to 1.17 uA at ff_hot, of which 0.80 uA from vddd, against
-0.87 uA with both supplies at 1.98 V; within the 2 uA of powerdown_current, so the kit cells
+so the sequencer draws PDX uA from vddd against PDY uA with both supplies at 1.98 V, and the
+power-down current is PDZ uA at ff_hot; within the 2 uA of powerdown_current, so the kit cells
 stay.

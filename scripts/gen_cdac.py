@@ -10,7 +10,7 @@ minimum = 0.42
 pull_down_top = 4.0
 pull_up_top = 56.0
 # the driver_settling bench's figure for these widths, with the receivers below
-settling = "4.34 ns after the logic edge at ss_cold (signoff sim benches/crossings.toml driver_settling --corner ss_cold)"
+settling = "4.41 ns after the logic edge at ss_cold (signoff sim benches/crossings.toml driver_settling --corner ss_cold)"
 
 # receivers: the only gates on the sequencer's lines. A line is high at vddd, which may lie
 # 0.36 V under vdda (each anywhere in 1.62 to 1.98 V), so a receiver's pfet then has its gate
@@ -87,8 +87,9 @@ def weight(k):
     lines.append(mos(f"xum{k}n", f"up{k}_mid", f"up{k}_rx", "vss", "vss", "nfet", first_n,
                      f"as the dn receiver's nfet, fan-out {lead / mid:.1f} into the up lead"))
     lines.append(mos(f"xum{k}p", f"up{k}_mid", f"up{k}_rx", "vdda", "vdda", "pfet", mid_p,
-                     "off in power-down, when up is low: l=0.35, as at l=0.18 these stages leaked 0.22 uA "
-                     "over both arrays at ff_hot; twice the l=0.18 width for the drive", l=receiver_length))
+                     "off in power-down, when up is low: l=0.35, since with these at l=0.18 the macro drew "
+                     "0.46 uA from vdda in power-down at ff_hot, 0.25 uA at l=0.35 (powerdown_apart bench, "
+                     "both supplies at 1.98 V); twice the l=0.18 width for the drive", l=receiver_length))
     lines.append(mos(f"xup{k}n", f"up{k}_bar", f"up{k}_mid", "vss", "vss", "nfet", lead_n,
                      f"as the dn lead, fan-out {output / lead:.1f} into the output stage"))
     lines.append(mos(f"xup{k}p", f"up{k}_bar", f"up{k}_mid", "vdda", "vdda", "pfet", lead_p_long,
