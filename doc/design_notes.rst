@@ -396,3 +396,36 @@ error more even over the input. Restoring the 3.5 fF alone in the redrawn extrac
 spread of 0.026 mV at ff_hot against 0.071 mV without it (plain ngspice runs of the switch_held
 deck). The row is met at 0.073 mV (``signoff sim signoff/bootstrap_switch.toml switch_held
 --corner ff_hot``), and a later fall of sample_late in the schematic could buy that back.
+
+Logic lines held short receivers on with the supplies apart
+-----------------------------------------------------------
+
+Each supply may lie anywhere in 1.62 to 1.98 V. With vddd at 1.62 V and vdda at 1.98 V a
+sequencer line high at vddd leaves its receiver's pfet with its gate 0.36 V under its source.
+The arrays' dn and up inputs and the comparator's comp_clk and short inverters took the lines
+on pfet_01v8 devices of 0.15 um length; at ff_hot such a device conducts 4.9 uA at w=0.84 with
+its gate 0.36 V under its source, against 0.41 uA as pfet_01v8_hvt and 4.7 nA at 0.35 um
+(``signoff sim benches/crossings.toml receiver_leakage --corner ff_hot``). The power deck with
+the supplies apart took 187.5 uW from vdda and gave 235.6 uW in all, over the 140 uW of
+total_power (``signoff sim signoff/bhasar.toml power --corner ff_hot --at vddd_level=1.62 --at
+vdda_level=1.98`` at 5e693ee with the receivers of 6c1b68c). Every gate on a vddd line is now
+a 0.35 um pfet, or an nfet: each weight's dn line passes a receiver whose pfet is four times its
+nfet's width, its up line a least-size receiver and a second stage ahead of its lead, so that
+the s half keeps its sense; the comparator's clock and short inverters (xck2, xsh2) are 0.35 um
+long, as its bank-control and trim inverters and the bootstrap switch's sample inverters already
+were. The same run now takes 42.2 uW from vdda, 90.4 uW in all.
+
+The receivers' stage slowed weight 8's drivers, which settled within 1.17 mV 5.79 ns after the
+logic edge at ss_cold, against 5.63 ns before; widened from 40 and 3 um to 56 and 4 um they
+settled in 4.34 ns. The up line's second stage, off in power-down with its output low, first had
+a 0.18 um pfet: the macro then drew 0.46 uA from vdda in power-down at ff_hot, against 0.25 uA
+before the receivers (powerdown_apart bench, both supplies at 1.98 V). At 0.35 um and twice the
+width it draws 0.25 uA, and weight 8 settles in 4.41 ns, within the 5 ns budget
+(``signoff sim benches/crossings.toml driver_settling --corner ss_cold``).
+
+The other way round, with vddd at 1.98 V and vdda at 1.62 V, the comparator's decision line
+that is high leaves the pfets of the sequencer's input cells, kit cells of the hvt flavour, with
+their gate 0.36 V under their source. The set-reset latch holds dec_p high through power-down,
+so the sequencer draws PDX uA from vddd against PDY uA with both supplies at 1.98 V, and the
+power-down current is PDZ uA at ff_hot; within the 2 uA of powerdown_current, so the kit cells
+stay.
