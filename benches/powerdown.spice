@@ -25,14 +25,18 @@ xsequencer clk pd dec_p dec_n sample short trim comp_clk cal0 cal1 cal2 cal3 cal
 .control
 save i(vdda_source) i(vddd_source) i(lref) dec_p dec_n
 * a 5 ns step limit gave the same averages as 1 ns within 0.03% at ff_hot, in less time
-tran 5n 3u
+tran 5n 2u
 
-* supply and reference pin currents over the last microsecond, 16 clock cycles; the pin
+* supply and reference pin currents over the second microsecond, 16 clock cycles; the pin
 * current is taken after the bond wire, because the package capacitor is still recharging
-* through its 10 ohm from the supply ramp
-meas tran vdda_current avg i(vdda_source) from=2u to=3u
-meas tran vddd_current avg i(vddd_source) from=2u to=3u
-meas tran reference_current avg i(lref) from=2u to=3u
+* through its 10 ohm from the supply ramp. The supply current is flat from 1 us on (0.806 uA in
+* each half microsecond from 1 to 3 us at ff_hot), while the reference pin's still falls as the
+* top plates relax (0.18 uA from 1 to 1.5 us, 0.07 uA from 2.5 to 3 us), so this window reads
+* about 0.06 uA higher than the third microsecond and the deck runs a third shorter (this deck
+* at 65f5bc6, run to 3 us with those averages added, in ngspice at ff_hot)
+meas tran vdda_current avg i(vdda_source) from=1u to=2u
+meas tran vddd_current avg i(vddd_source) from=1u to=2u
+meas tran reference_current avg i(lref) from=1u to=2u
 let vdda_ua = -vdda_current*1e6
 let vddd_ua = -vddd_current*1e6
 let supply_ua = vdda_ua + vddd_ua
@@ -47,8 +51,8 @@ echo reference_ua = $&reference_ua
 echo current_ua = $&total
 * the set-reset latch holds one decision line high at vdda through power-down, into the
 * sequencer's cells on vddd
-meas tran dec_p_v avg v(dec_p) from=2u to=3u
-meas tran dec_n_v avg v(dec_n) from=2u to=3u
+meas tran dec_p_v avg v(dec_p) from=1u to=2u
+meas tran dec_n_v avg v(dec_n) from=1u to=2u
 .endc
 
 .end
