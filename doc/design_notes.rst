@@ -331,12 +331,13 @@ logic edge at ss_cold, against 5.63 ns before; widened from 40 and 3 um to 56 an
 settled in 4.34 ns. The up line's second stage, off in power-down with its output low, first had
 a 0.18 um pfet: the macro then drew 0.46 uA from vdda in power-down at ff_hot, against 0.25 uA
 before the receivers (powerdown_apart bench, both supplies at 1.98 V). At 0.35 um and twice the
-width it draws 0.25 uA, and weight 8 settles in 4.41 ns, within the 5 ns budget
+width the macro draws 0.25 uA from vdda, and weight 8 settles in 4.41 ns, within the 5 ns budget
 (``signoff sim benches/crossings.toml driver_settling --corner ss_cold``).
 
 The other way round, with vddd at 1.98 V and vdda at 1.62 V, the comparator's decision line
 that is high leaves the pfets of the sequencer's input cells, kit cells of the hvt flavour, with
 their gate 0.36 V under their source. The set-reset latch holds dec_p high through power-down,
-so the sequencer draws PDX uA from vddd against PDY uA with both supplies at 1.98 V, and the
-power-down current is PDZ uA at ff_hot; within the 2 uA of powerdown_current, so the kit cells
-stay.
+so at ff_hot vddd draws 0.80 uA against 0.53 uA with both supplies at 1.98 V, and the
+power-down current is 1.03 uA against 0.86 uA (``signoff sim signoff/bhasar.toml
+powerdown_apart --corner ff_hot --at vddd_level=1.98 --at vdda_level=1.62``, and with both at
+1.98 V); within the 2 uA of powerdown_current, so the kit cells stay.
