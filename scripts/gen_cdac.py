@@ -14,7 +14,7 @@ settling = "4.41 ns after the logic edge at ss_cold (signoff sim benches/crossin
 
 # receivers: the only gates on the sequencer's lines. A line is high at vddd, which may lie
 # 0.36 V under vdda (each anywhere in 1.62 to 1.98 V), so a receiver's pfet then has its gate
-# 0.36 V under its source. At ff_hot a w=0.84 pfet conducts 4.9 uA so at l=0.15, 0.41 uA as the
+# 0.36 V under its source. At ff_hot a w=0.84 pfet so conducts 4.9 uA at l=0.15, 0.41 uA as the
 # hvt flavour and 4.7 nA at l=0.35, which leaks 0.015 nA with its gate at its source (signoff
 # sim benches/crossings.toml receiver_leakage --corner ff_hot): the receivers' pfets are l=0.35,
 # four times the nfet's width for the drive that the longer channel takes away
