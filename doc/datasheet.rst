@@ -108,10 +108,42 @@ Ports
 Supply, reference and input
 ---------------------------
 
-vdda and vddd are separate pins with a common vss, each from 1.62 to 1.98 V. The benches of the
-whole converter feed each supply from one source through 1 ohm and ramp it from 0 V to its level
-in 200 ns with pd already high. The supply current is the charge taken at each clock edge, because no block has a
-static bias.
+vdda and vddd are separate pins with a common vss, each anywhere from 1.62 to 1.98 V
+independently of the other: no tracking between them is needed. Every gate on the vdda side that
+takes a vddd-level line (the arrays' dn and up receivers, the comparator's clock, short, trim and
+bank-control inverters, the switch's sample receivers) is an nfet or a pfet of 0.35 um length,
+which stays off with its gate 0.36 V under its source: 4.7 nA at w=0.84 at ff_hot, against
+4.9 uA at 0.15 um (receiver_leakage, ``signoff sim benches/crossings.toml receiver_leakage
+--corner ff_hot``). The other way round, the comparator's set-reset latch holds one decision line
+high at vdda into the sequencer's input cells, which are of the hvt flavour. The benches of the
+whole converter feed each supply from its own source through 1 ohm, both at the corner's supply
+unless a row sets them apart, and ramp them from 0 V to their levels in 200 ns with pd already
+high; vss returns to the board through a 1 nH, 1 ohm bond wire, as the reference does. The supply
+current is the charge taken at each clock edge, because no block has a static bias.
+
+.. list-table:: Supplies at opposite ends of their range, ff_hot, @CIRUN@
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - Limit
+     - vddd 1.62 V, vdda 1.98 V
+     - vddd 1.98 V, vdda 1.62 V
+     - both 1.98 V
+   * - total power at 1 MS/s, sequencer by library estimate at 1.8 V (uW)
+     - at most 140
+     - @PW_DL@
+     - @PW_AL@
+     - @PW_FF@
+   * - power-down supply and reference current (uA)
+     - at most 2
+     - @PD_DL@
+     - @PD_AL@
+     - @PD_FF@
+
+The sequencer's share of the power rows is its library estimate at 1.8 V; at 1.98 V it would be
+about a fifth higher. Before the receivers were lengthened, vddd at 1.62 V and vdda at 1.98 V
+gave 235.6 uW at ff_hot (doc/design_notes.rst).
 
 vref has no buffer on the macro, so the arrays take their switching charge straight from the
 pin at every decision. Every bench that converts models the reference as follows, and only this
@@ -133,10 +165,10 @@ network has been simulated.
      - 2 ohm and 200 fF to the arrays
 
 With this network the largest weight's bottom plates settle within 1.17 mV (half an LSB) in
-5.6 ns at ss_cold, inside the 31 ns low phase in which the weights switch (driver_settling in
-the crossings record, run at b8beb79 on the schematics of the array and its drivers). The
-reference draws 5.0 uW at tt and 1 MS/s, about 4.2 uA on average (clean-clone CI run of
-ce52aad).
+4.41 ns at ss_cold, inside the 31 ns low phase in which the weights switch and within the plan's
+5 ns (``signoff sim benches/crossings.toml driver_settling --corner ss_cold`` at d3a71a0, on the
+schematics of the array and its drivers). The reference draws @VREF_UW@ uW at tt and 1 MS/s,
+integrated at its pin after the bond wire (@CIRUN@).
 
 Each input side is a sampling switch into one array. The benches drive each side from its
 source through 1 kohm, with 20 fF of estimated wire at the pin. Tracking lasts 3.5 clock cycles
@@ -765,20 +797,27 @@ temperature change must pulse pd to calibrate again.
 Layout
 ------
 
-Only the comparator is drawn (24.4 um by 142.1 um, layout/comparator.tcl), with a
-common-centroid input pair and interleaved banks. Its input straps run side by side at the
-cell's left edge between two vss straps, and every strap that crosses them crosses both. It
-passed DRC (the KLayout deck and Magic) and LVS against spice/comparator.spice in
-``signoff run signoff/comparator.toml`` of the clean-clone CI run of ce52aad. The macro's outline, pin placement and the
-layout of the other blocks do not exist yet.
+The comparator (24.4 um by 142.1 um, layout/comparator.tcl) and the bootstrap switch (29.9 um by
+47.0 um, layout/bootstrap_switch.tcl, one cell for both array sides) are drawn. The comparator
+has a common-centroid input pair and interleaved banks; its input straps run side by side at the
+cell's left edge between two vss straps, and every strap that crosses them crosses both. The
+switch keeps its gate and boost nets away from its input and output, which run only in its
+bottom channel: its extraction couples 0.043 fF from the boosted gate and 0.004 fF from the
+bottom plate into the top plate (doc/design_notes.rst). Each passed DRC (the KLayout deck and
+Magic) and LVS against its schematic in ``signoff run signoff/comparator.toml`` and
+``signoff run signoff/bootstrap_switch.toml`` of @CIRUN@, and every converter bench
+simulates both extracted (capacitance only). On its extraction the switch's held error varies
+over the input (0.05, 0.6 and 1.15 V) by @HELD@ mV at tt, ss_cold and ff_hot, with one array
+side as its load (held_spread, at most 0.1 mV). The macro's outline, pin placement and the
+layout of the arrays do not exist yet.
 
 Not characterised
 -----------------
 
 The following were not run, and no figure in this manual covers them.
 
-- Full linearity (INL and DNL) on transistors or with the model. The transistor benches convert
-  eight DC inputs.
+- Linearity (INL and DNL) on transistors, and with the model over mismatch. The transistor
+  benches convert eight DC inputs; the model's static transfer is given for the nominal arrays.
 - SNDR on transistors over CDAC mismatch. The transistor records run the nominal arrays; the
   model's SNDR rows draw the mismatch.
 - Noise in transient. ngspice's devices are silent in transient, and the comparator's noise is
@@ -789,20 +828,18 @@ The following were not run, and no figure in this manual covers them.
   timing analysis covers setup and hold), and the routed sequencer's LVS, which the flow's
   `make lvs` does not run as installed.
 - Mismatch of the whole converter beyond three samples at tt and one conversion of 1.05 V.
-- Extraction with resistance, and extraction of any block other than the comparator.
+- Extraction with resistance, and extraction of the arrays, which are not drawn.
 - A reference network, input source impedance, input common mode, clock frequency or duty cycle
   other than the benches' (see Supply, reference and input), and the shortest pd pulse that
   resets the sequencer. Every bench holds pd high for at least 100 ns.
 
 These figures were run and are not met, and each stands in signoff/pending:
 
-- the bootstrap switch's largest device voltage at ff_hot, 2.07 V against 1.98 V;
-- the calibration coverage at ss_cold, 4.495 sigma in the CI run's 20 samples against the
-  4.5 sigma aimed at (5.48 sigma in 80 held-out samples);
-- the ramp's check of the residual at ff_hot in sample 3, 0.046 mV from the search's trip, 7 uV
-  beyond half of both brackets;
-- the largest weight's driver settling at ss_cold, 5.6 ns against the design's 5 ns budget,
-  inside the 31 ns low phase.
+- the bootstrap switch's largest device voltage at ff_hot, @STRESS_FF@ against 1.98 V, out of
+  reach (see Electrical characteristics);
+- the calibration coverage at ss_cold, @COV@ sigma in the CI run's 20 samples against the
+  4.5 sigma aimed at;
+- the ramp's check of the residual, @RAMP@.
 
 The sequencer's library estimate is 43.0 uW, over the 40 uW aimed at by the clock gating, since
 the calibration code takes the clock with an enable (doc/design_notes.rst). The planted

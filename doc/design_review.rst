@@ -6,7 +6,7 @@ calculations from the kit's models. A second reading of the plan added three cas
 Figures in rows 1 to 13 come from ``signoff run signoff/bhasar.toml`` on the schematic, with
 20 mismatch samples at each corner for the offset bench. Rows 14 to 19 are the review of the
 first whole circuit; their figures are from the extracted comparator (capacitance only) with the
-other blocks on the schematic, in the runs that each row names. Rows 20, 21 and 24 and the
+other blocks on the schematic, in the runs that each row names. Rows 20 to 25 and the
 points after them are the review of the built converter, with figures from the redrawn
 comparator in the runs that each row names; rows M1 to M3 come from a read of the model, its
 tests and the pending list at the same time.
@@ -167,15 +167,22 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
    * - 19
      - 2.17 V across the sampling switch's gate and drain at ff_hot for a full-scale step.
      - minor
-     - Sampling now starts unboosted, with the bottom plate still grounded, so the top plate
+     - Sampling starts unboosted, with the bottom plate still grounded, so the top plate
        follows the input before the boost; the bottom plate is released about 18 ns later
        through a starved delay, and a weaker follower and a 53 fF capacitor on the bottom plate
-       slow the boost edge. The stress bench prints the largest voltage across any two
-       terminals of a switch device: 1.89 V at ss_cold, 1.94 V at tt, 2.07 V for 15.5 ns at
-       ff_hot (2.38 V for 18 ns before). The sampling device's gate stays within 1.98 V of
-       the top plate; the 2.07 V is on internal timing nodes lifted 90 mV over vdda by the boost
-       edge. ff_hot is still over 1.98 V and is listed.
-     - bootstrap_stress (project row, every corner); switch_settling in doc/crossings.rst
+       slow the boost edge: 2.07 V for 15.5 ns at ff_hot on the schematic, the sampling
+       device's gate within 1.98 V of the top plate and the input. The rest is not the boost
+       edge but the overshoot of the switch's timing logic above its supply as its gates switch;
+       a lone 0.42 by 1 um inverter on the bench's clock reads 2.003 V at ff_hot, where the
+       supply is 1.98 V. Three further attempts reached 2.040 V at best, with a longer time over
+       the limit, and were not kept (doc/design_notes.rst). The switch is now drawn
+       (layout/bootstrap_switch.tcl) and signed off alone by signoff/bootstrap_switch.toml:
+       DRC and LVS clean, held error spread over the input 0.059, 0.061 and 0.073 mV at tt,
+       ss_cold and ff_hot on the extraction, the planted grounded bottom plate caught. On the
+       drawn switch the stress bench reads 1.89 V at tt, 1.74 V at ss_cold and 2.05 V for 23.8 ns at ff_hot (clean-clone CI run of c6caca7). ff_hot is out of reach and listed; the
+       datasheet states the figure and its duration.
+     - bootstrap_stress (project row, every corner, with its attempts as out_of_reach);
+       held_spread and the fault bootstrap_bottom_grounded in signoff/bootstrap_switch.toml
    * - 20
      - The drawn comparator's clock and set-reset latch straps ran beside one input each: 2.53
        fF from clk to inp, 2.58 fF from clkb to inn, 2.25 fF from qb to inp and 2.45 fF from q
@@ -200,6 +207,24 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
        both signs and means within 0.013 mV of zero at every corner. The ramp agrees within
        half of both brackets in 59 of the 60 samples; the miss is listed.
      - residual_bracket, residual_rounding, residual_mean, ramp_check, offset_calibrated
+   * - 22
+     - At ff, 125 C with vddd at 1.62 V and vdda at 1.98 V the end-of-conversion state took
+       129.7 uA from vdda: every vddd-level line landed on a vdda-level pfet of 0.15 um length,
+       0.36 V under its source. No bench set the supplies apart.
+     - serious
+     - Every gate on a vddd line is an nfet or a pfet of 0.35 um length, which conducts 4.7 nA
+       at w=0.84 with its gate 0.36 V under its source at ff_hot against 4.9 uA at 0.15 um
+       (``signoff sim benches/crossings.toml receiver_leakage --corner ff_hot``): each weight's
+       dn and up receivers (scripts/gen_cdac.py) and the comparator's clock and short inverters;
+       its cal and trim inverters and the switch's sample receivers already were. Each supply
+       has its own source in benches/macro.spice. With the old receivers the power deck at vddd
+       1.62 V and vdda 1.98 V gave 235.6 uW at ff_hot (``signoff sim signoff/bhasar.toml power
+       --corner ff_hot --at vddd_level=1.62 --at vdda_level=1.98`` at 5e693ee with the
+       receivers of 6c1b68c); now 91.0 uW, and 71.8 uW the other way round, with 0.720 and 1.096 uA in power-down (clean-clone CI run of c6caca7). The other way round, the latch holds one
+       decision line high at vdda into the sequencer's hvt input cells, which stay within the
+       power-down row.
+     - power_vddd_low, power_vdda_low, powerdown_vddd_low, powerdown_vdda_low (project rows,
+       ff_hot); receiver_leakage in benches/crossings.toml
    * - 24
      - On transistors at tt a 64-point near-Nyquist record gave 53.56 dB SNDR where the model
        gave 61.45 dB: the comparator's kick (row 20), decks that calibrated on the sine to
@@ -210,13 +235,30 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
        calibrated with its inputs at the common mode, beside the model built from the same
        corner's block decks; the model holds the kick bench's kick after a changed and a
        repeated decision. On the redrawn comparator the 64-point record gives 61.93 dB at tt,
-       0.96 dB from the model (clean-clone CI run of ce52aad), and the 128-point record 61.72,
+       0.96 dB from the model (the run recorded before the switch was drawn; 61.41 dB and 0.23 dB
+       with the switch drawn, clean-clone CI run of c6caca7), and the 128-point record 61.72,
        59.95 and 60.98 dB at tt, ss_cold and ff_hot, 0.24, 1.60 and 0.59 dB from the model
        (``make sndr-transistors`` at b2f2d5e). The ss_cold gap is over the 1.5 dB aimed at; the
        model holds no sampling distortion or settling, and the transistors' harmonics lie
        3.2 dB above its own there.
      - sndr_transistors, sndr_model_gap (tt, project rows); ``make sndr-transistors``
        (doc/sndr_transistors.rst)
+   * - 25
+     - The reference's power was integrated at its source behind the package capacitor; the
+       noise estimate's bandwidth basis was unstated; the port tables said valid marks a change
+       of data; vss was ideal in every bench; weight 8's drivers settled in 5.63 ns at ss_cold
+       against the plan's 5 ns.
+     - minor
+     - The power deck integrates the reference at its pin, after the bond wire. The datasheet
+       states that the noise is integrated to 1/(2 tint) with tint from the clock edge to the
+       decision, which holds the regeneration, and that the latch's regeneration noise is left
+       out. valid is stated as a pulse in cycle 14 of every frame. vss reaches the macro through
+       a 1 nH, 1 ohm bond wire in benches/macro.spice, and the cosimulation's bridges read and
+       drive against it. The drivers, widened to 56 and 4 um for weight 8, settle in 4.41 ns at
+       ss_cold with the new receivers (``signoff sim benches/crossings.toml driver_settling
+       --corner ss_cold`` at d3a71a0).
+     - total_power and every converter bench through benches/macro.spice; driver_settling in
+       benches/crossings.toml
    * - M1
      - The model bench accepted a log with a failed measure, one ``let step`` served every
        weight so that a failed measure repeated the previous step, and the offset deck's trip
@@ -239,7 +281,8 @@ Rows named in the last column are rows of ``signoff/bhasar.toml`` unless marked 
      - signoff simulates the kit's standard cells from netlists with no junction geometry, so
        the signed-off power-down figure held no sequencer junction leakage.
      - minor
-     - The powerdown bench's post reruns the same deck with the kit cells given junction areas
-       and perimeters: 0.864 uA against 0.874 uA at ff_hot (clean-clone CI run of ce52aad).
-     - powerdown_junctions (project row, every corner)
+     - The powerdown bench's post reruns the same deck at ff_hot with the kit cells given
+       junction areas and perimeters: 0.925 uA against 0.933 uA without (clean-clone CI run of c6caca7). Junction leakage grows about tenfold
+       every 30 C, so the hot fast corner bounds it.
+     - powerdown_junctions (project row, ff_hot)
 
