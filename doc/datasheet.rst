@@ -121,7 +121,7 @@ unless a row sets them apart, and ramp them from 0 V to their levels in 200 ns w
 high; vss returns to the board through a 1 nH, 1 ohm bond wire, as the reference does. The supply
 current is the charge taken at each clock edge, because no block has a static bias.
 
-.. list-table:: Supplies at opposite ends of their range, ff_hot, @CIRUN@
+.. list-table:: Supplies at opposite ends of their range, ff_hot, clean-clone CI run of c6caca7
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -132,16 +132,18 @@ current is the charge taken at each clock edge, because no block has a static bi
      - both 1.98 V
    * - total power at 1 MS/s, sequencer by library estimate at 1.8 V (uW)
      - at most 140
-     - @PW_DL@
-     - @PW_AL@
-     - @PW_FF@
+     - 91.0
+     - 71.8
+     - 90.3 (a)
    * - power-down supply and reference current (uA)
      - at most 2
-     - @PD_DL@
-     - @PD_AL@
-     - @PD_FF@
+     - 0.720
+     - 1.096
+     - 0.933
 
-The sequencer's share of the power rows is its library estimate at 1.8 V; at 1.98 V it would be
+(a) ``signoff sim signoff/bhasar.toml power --corner ff_hot --at vddd_level=1.98 --at
+vdda_level=1.98`` at 2901bc5; the specification's power row is at tt. The sequencer's share of
+the power rows is its library estimate at 1.8 V; at 1.98 V it would be
 about a fifth higher. Before the receivers were lengthened, vddd at 1.62 V and vdda at 1.98 V
 gave 235.6 uW at ff_hot (doc/design_notes.rst).
 
@@ -167,8 +169,8 @@ network has been simulated.
 With this network the largest weight's bottom plates settle within 1.17 mV (half an LSB) in
 4.41 ns at ss_cold, inside the 31 ns low phase in which the weights switch and within the plan's
 5 ns (``signoff sim benches/crossings.toml driver_settling --corner ss_cold`` at d3a71a0, on the
-schematics of the array and its drivers). The reference draws @VREF_UW@ uW at tt and 1 MS/s,
-integrated at its pin after the bond wire (@CIRUN@).
+schematics of the array and its drivers). The reference draws 6.4 uW at tt and 1 MS/s,
+integrated at its pin after the bond wire (clean-clone CI run of c6caca7).
 
 Each input side is a sampling switch into one array. The benches drive each side from its
 source through 1 kohm, with 20 fF of estimated wire at the pin. Tracking lasts 3.5 clock cycles
@@ -252,7 +254,7 @@ wake-up then runs this schedule, in cycles after the reset release.
 The first valid code therefore comes at the 49th rising clock edge after pd falls, 48 clock
 cycles plus the time from the release to the first rising edge, that is 3.00 to 3.06 us at
 16 MHz. The adc bench, which releases pd 10 ns before a rising edge, measures 3.01 us at every
-corner (clean-clone CI run of ce52aad, extracted comparator, schematic elsewhere), against the
+corner (clean-clone CI run of c6caca7, extracted comparator and switch, schematic elsewhere), against the
 specification's limit of 4 us. The calibration runs only at wake-up, so pulsing pd is the way to
 calibrate again, for example after a change of temperature (see Drift).
 
@@ -260,8 +262,8 @@ calibrate again, for example after a change of temperature (see Drift).
    :alt: pd, the calibration code, comp_clk, ready and valid from release to the second conversion
 
 The plot shows pd, the calibration code cal[5:0] read from its six lines, comp_clk, ready and
-valid from the adc bench at tt in the clean-clone CI run of ce52aad (its wakeup.txt, every
-10 ns; extracted comparator, schematic elsewhere). The search ends at code 31.
+valid from the adc bench at tt in the clean-clone CI run of c6caca7 (its wakeup.txt, every
+10 ns; extracted comparator and switch, schematic elsewhere). The search ends at code 31.
 
 Electrical characteristics
 --------------------------
@@ -294,14 +296,14 @@ The corners are the specification's.
      - resistors and capacitors low
 
 Every figure below is from ``signoff run signoff/bhasar.toml`` in the clean-clone CI run of
-ce52aad. Each bench simulates the comparator as extracted from its layout by Magic, with
-capacitance only, and the bootstrap switches, the arrays and the sequencer as schematics with
-estimated wire loads (extracted comparator, schematic elsewhere). signoff's spec table prints
+c6caca7. Each bench simulates the comparator and the bootstrap switches as extracted from their
+layouts by Magic, with capacitance only, and the arrays and the sequencer as schematics with
+estimated wire loads (extracted comparator and switch, schematic elsewhere). signoff's spec table prints
 these rows as "on the schematic". Where a bench needs the sequencer, it is cosimulated from
 its RTL, except in the powerdown bench, which simulates it as the synthesised kit cells. Offset rows use 20 fixed-seed
 mismatch samples at each corner.
 
-.. list-table:: Clean-clone CI run of ce52aad, extracted comparator, schematic elsewhere
+.. list-table:: Clean-clone CI run of c6caca7, extracted comparator and switch, schematic elsewhere
    :header-rows: 1
    :widths: 36 14 12 12 12 14
 
@@ -315,14 +317,26 @@ mismatch samples at each corner.
      - at most 16
      - 6.5
      - 5.5
-     - 7.5
+     - 8.5
      - LSB
    * - gain error, codes at ±1.05 V (see Gain error)
      -
      - +1.45
-     - +1.12
-     - +1.67
+     - +1.23
+     - +1.79
      - percent
+   * - largest DNL of the model, nominal arrays from the cdac deck (see Model)
+     - at most 0.5
+     - 0.077
+     - 0.025
+     - 0.118
+     - LSB
+   * - largest INL of the model against the end-point line, nominal arrays
+     - at most 0.45
+     - 0.086
+     - 0.034
+     - 0.148
+     - LSB
    * - largest code error with mismatch, one conversion of 1.05 V, three samples
      - at most 16
      - 6.5
@@ -337,15 +351,15 @@ mismatch samples at each corner.
      - mV rms
    * - comparator offset before calibration, sigma
      - reported
-     - 3.20
-     - 3.20
-     - 3.25
+     - 3.92
+     - 3.82
+     - 4.06
      - mV
    * - comparator offset before calibration, mean of the samples
      - reported
-     - +0.71
-     - +0.58
-     - +0.85
+     - +0.94
+     - +0.79
+     - +1.11
      - mV
    * - comparator offset before calibration without mismatch
      - reported
@@ -355,27 +369,27 @@ mismatch samples at each corner.
      - mV
    * - comparator offset after calibration, worst sample
      - at most 1.5
-     - 0.39
-     - 0.25
-     - 0.62
+     - 0.36
+     - 0.23
+     - 0.59
      - mV
    * - calibration step, over the samples
      -
      - 0.75 to 0.81
      - 0.44 to 0.50
-     - 1.19 to 1.25
+     - 1.19 to 1.28
      - mV
    * - nearer end of the bank's reach beyond zero input, worst sample
      - at least 0
-     - 16.6
-     - 8.4
-     - 28.9
+     - 14.1
+     - 5.6
+     - 26.4
      - mV
    * - decision time, 1 mV beyond the trip, full bank
      - at most 10
      - 3.88
-     - 8.34
-     - 2.49
+     - 8.35
+     - 2.47
      - ns
    * - power-down release to first valid code
      - at most 4
@@ -385,27 +399,27 @@ mismatch samples at each corner.
      - us
    * - power-down current, supplies and vref
      - at most 2
-     - 0.139
-     - 0.123
-     - 0.874
+     - 0.203
+     - 0.182
+     - 0.933
      - uA
    * - the same, with junction geometry on the sequencer's kit cells
      - at most 2
-     - 0.150
-     - 0.132
-     - 0.864
+     -
+     -
+     - 0.925
      - uA
    * - total power at 1 MS/s, sequencer by library estimate
      - at most 140
-     - 81.4
+     - 83.8
      -
      -
      - uW
    * - largest voltage across a bootstrap switch device, full-scale steps
      - at most 1.98
-     - 1.94
      - 1.89
-     - 2.07
+     - 1.74
+     - 2.05
      - V
 
 The noise row runs each corner's process and supply at 125 C. ngspice's devices are silent in
@@ -417,16 +431,19 @@ sets, and the estimate may read 1.2 to 1.5 times low. The latch's own noise duri
 is left out. Read 1.5 times low, the highest corner's estimate would still lie under half of
 the 0.6 mV row. The mismatch conversion row includes the
 mismatch of the arrays and the comparator and was run at tt alone. The total power at tt is
-33.4 uW from the analog supply, 5.0 uW from vref and 43.0 uW for the sequencer by
+34.4 uW from the supplies, 6.4 uW from vref, integrated at its pin after the bond wire, and
+43.0 uW for the sequencer by
 OpenSTA's estimate from the kit's Liberty, with each clock gate's enable activity stated from the
 schedule (flow/power.tcl); OpenSTA finds no activity on the frame counter, so the counter's own
-switching is not in the estimate. The bootstrap switch row is missed at ff_hot, where a full-scale
-step puts 2.07 V for 15.5 ns of each 2 us frame of the stress bench on the switch's internal
-timing nodes. The sampling device's gate stays within 1.98 V of the top plate and the input.
-The sequencer's self-checking testbench and reset test in Icarus ran with no failure in the same
+switching is not in the estimate. The bootstrap switch row is missed at ff_hot: on the drawn switch the full-scale steps of the
+stress bench put 2.05 V for 23.8 ns in all on the switch's timing nodes, the overshoot of its
+logic above the 1.98 V supply as its gates switch, which no circuit removes where the supply is
+itself 1.98 V (a lone 0.42 by 1 um inverter on the bench's clock reads 2.003 V); six attempts
+are in doc/design_notes.rst. The sampling device's gate stays within 1.98 V of the top plate
+and the input. The sequencer's self-checking testbench and reset test in Icarus ran with no failure in the same
 run, on the RTL and on the routed netlist with the slow corner's delays.
 
-.. list-table:: Model and routed sequencer, clean-clone CI run of ce52aad
+.. list-table:: Model and routed sequencer, clean-clone CI run of c6caca7
    :header-rows: 1
    :widths: 36 14 12 12 12 14
 
@@ -438,19 +455,19 @@ run, on the RTL and on the routed netlist with the slow corner's delays.
      - Unit
    * - SNDR near Nyquist (497.8 kHz, -0.5 dBFS), model, lowest of 8 CDAC mismatch draws
      - at least 55
-     - 61.22
-     - 61.44
-     - 61.08
+     - 61.28
+     - 61.38
+     - 61.09
      - dB
    * - SFDR, model, lowest of the same draws
      -
-     - 79.9
-     - 82.2
-     - 77.6
+     - 79.8
+     - 81.5
+     - 76.4
      - dB
    * - largest code difference, model against transistors, eight DC inputs
      - at most 1
-     - 1
+     - 0
      - 1
      - 1
      - LSB
@@ -486,11 +503,14 @@ from the kick deck. It holds the gain that the top-plate parasitic gives, kT/C, 
 comparator's noise and kick at each decision and the SAR search; CDAC mismatch is drawn by the
 kit's law for cap_mim_m3_1 (0.47% over the square root of the area in um2) with fixed seeds. It
 has no sampling distortion and no reference or driver settling beyond what the simulated steps
-hold. The same bench converts the adc bench's eight DC inputs on transistors and compares the
-codes. The kick after a changed decision is -0.006, -0.002 and -0.008 mV at tt, ss_cold and
+hold. The bench ``linearity`` builds the same model from the cdac deck alone, with nominal
+arrays and no noise or kick, and computes its 1023 transition levels exactly from the search's
+steps: the DNL and INL rows above, no missing code at any corner. The model bench converts the
+adc bench's eight DC inputs on transistors and compares the
+codes. The kick after a changed decision is -0.006, -0.001 and -0.008 mV at tt, ss_cold and
 ff_hot in the same run, which moves no code.
 
-.. list-table:: Model parameters from the block simulations, clean-clone CI run of ce52aad
+.. list-table:: Model parameters from the block simulations, clean-clone CI run of c6caca7
    :header-rows: 1
 
    * - Corner
@@ -501,23 +521,23 @@ ff_hot in the same run, which moves no code.
      - comparator noise at the corner's temperature (mV rms)
      - calibrated residual (mV)
    * - tt
-     - 5.446
-     - 79.2, 78.3
-     - 0.9860
+     - 5.445
+     - 80.6, 79.7
+     - 0.9858
      - 0.038
      - 0.109
      - +0.164
    * - ss_cold
-     - 6.790
-     - 79.1, 78.6
-     - 0.9887
+     - 6.789
+     - 80.5, 80.0
+     - 0.9886
      - 0.030
      - 0.083
      - +0.055
    * - ff_hot
      - 4.304
-     - 79.1, 77.8
-     - 0.9824
+     - 80.5, 79.3
+     - 0.9821
      - 0.050
      - 0.145
      - +0.555
@@ -527,7 +547,7 @@ ff_hot in the same run, which moves no code.
 
 The model's spectrum at tt for its lowest-SNDR mismatch draw, 4096 points, from the model
 bench's spectrum.csv in the same run. The long record (doc/sndr.rst, 16384 points, 200 draws a
-corner, read from the same run's model folders) gives an SNDR of 60.88 dB at the lowest (ff_hot;
+corner, read from the model folders of the run recorded there, not run again on this one) gives an SNDR of 60.88 dB at the lowest (ff_hot;
 61.07 at tt, 61.33 at ss_cold) and an SFDR of at least 74.8 dB.
 
 SNDR on transistors
@@ -550,14 +570,14 @@ noise, as the transient has none.
      - ENOB
      - model SNDR (dB)
      - gap (dB)
-   * - 64 points, 31/64 MHz, CI run of ce52aad
+   * - 64 points, 31/64 MHz, drawn switch, clean-clone CI run of c6caca7
      - tt
-     - 61.93
-     - 71.60
-     - 9.99
-     - 60.96
-     - 0.96
-   * - 128 points, 63/128 MHz, ``make sndr-transistors`` at b2f2d5e
+     - 61.41
+     - 71.44
+     - 9.91
+     - 61.64
+     - 0.23
+   * - 128 points, 63/128 MHz, schematic switch, ``make sndr-transistors`` at b2f2d5e
      - tt
      - 61.72
      - 72.08
@@ -594,17 +614,17 @@ Gain error
 The top-plate parasitic of each array attenuates the weights' steps but not the sampled input,
 so the full scale is vref times Ct/(Ct + Cp) and codes lie farther from mid-scale than the ideal
 ±1.2 V transfer gives. The adc bench's eight DC inputs show it. Their code error grows with the
-input, from 0.5 to 1.5 LSB at ±0.15 V to 4.5 to 7.5 LSB at ±1.05 V.
+input, from 0.5 to 1.5 LSB at ±0.15 V to 5.5 to 8.5 LSB at ±1.05 V.
 
 The gain error is read from the two codes at ±1.05 V. The ideal span between them is 2.1 V, or
 896 LSB, and the gain error is the measured span over 896, less one. The offset is the mean of
 the two codes less 511.5, the ideal mid-point. Each code is one conversion, quantised to 1 LSB,
 so the reading resolves the gain to about ±0.1% and the offset to about ±0.5 LSB. A straight-line
-fit to all eight codes gives the same picture, +1.44, +1.13 and +1.67% with offsets of -0.1 to
--0.3 LSB and no code more than 0.7 LSB from the line. The run does not separate the parasitic from
+fit to all eight codes gives the same picture, +1.41, +1.19 and +1.77% with offsets of 0 to
+-0.25 LSB and no code more than 0.4 LSB from the line. The run does not separate the parasitic from
 other causes of gain error.
 
-.. list-table:: Clean-clone CI run of ce52aad, adc bench, extracted comparator, schematic elsewhere
+.. list-table:: Clean-clone CI run of c6caca7, adc bench, extracted comparator and switch, schematic elsewhere
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -630,19 +650,19 @@ other causes of gain error.
      - 0.0
      - ±1.183 V
    * - ss_cold
-     - 964
+     - 965
      - 58
-     - 906
-     - +1.12%
-     - -0.5
-     - ±1.187 V
+     - 907
+     - +1.23%
+     - 0.0
+     - ±1.185 V
    * - ff_hot
      - 967
-     - 56
-     - 911
-     - +1.67%
-     - 0.0
-     - ±1.180 V
+     - 55
+     - 912
+     - +1.79%
+     - -0.5
+     - ±1.179 V
 
 The full scale is 1.2 V over one plus the gain error. An input beyond it reads 0 or 1023.
 
@@ -662,10 +682,10 @@ decided high over all the search's decisions. A slow input ramp in conversion mo
    :alt: comparator offset of 20 mismatch samples at each corner before and after calibration
 
 Comparator offset of each fixed-seed mismatch sample before calibration (offset.raw_mv) and the
-magnitude of its offset after calibration (offset.residual_mv), from the clean-clone CI run of ce52aad (extracted
-comparator, schematic elsewhere).
+magnitude of its offset after calibration (offset.residual_mv), from the clean-clone CI run of c6caca7 (extracted
+comparator and switch, schematic elsewhere).
 
-.. list-table:: Offset after calibration, 20 fixed-seed samples a corner, clean-clone CI run of ce52aad
+.. list-table:: Offset after calibration, 20 fixed-seed samples a corner, clean-clone CI run of c6caca7
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -674,17 +694,17 @@ comparator, schematic elsewhere).
      - ss_cold
      - ff_hot
    * - signed residual, least and greatest (mV)
-     - -0.383 to +0.391
-     - -0.234 to +0.250
-     - -0.617 to +0.594
+     - -0.359 to +0.305
+     - -0.234 to +0.203
+     - -0.555 to +0.586
    * - mean of the signed residuals (mV)
-     - +0.013
-     - -0.013
-     - -0.009
+     - -0.083
+     - -0.015
+     - -0.024
    * - largest residual over half a step plus 62.5 uV
-     - 0.83
-     - 0.84
-     - 0.90
+     - 0.79
+     - 0.75
+     - 0.85
    * - residual's bracket (mV)
      - 0.016
      - 0.016
@@ -692,8 +712,7 @@ comparator, schematic elsewhere).
 
 The search rounds: residuals of both signs occur at every corner, and each lies within half a
 calibration step plus 62.5 uV of zero. The ramp's trip agrees with the search's within half of
-both brackets in 59 of the 60 samples; at ff_hot in sample 3 they lie 0.046 mV apart, 7 uV
-beyond.
+both brackets in 59 of the 60 samples; at tt in sample 8 they lie 1.16 half-brackets apart.
 
 The first drawn comparator's search truncated instead of rounding: its clock straps coupled
 about 2.5 fF into one input each, and the kick that they left at the decision differed between
@@ -715,33 +734,36 @@ offset (scripts/coverage.py).
      - Raw mean
      - Coverage, positive / negative side
    * - ss_cold
-     - 20, clean-clone CI run of ce52aad
+     - 20, clean-clone CI run of c6caca7
+     - 3.82 mV
+     - +0.79 mV
+     - 3.71 / 4.27 sigma
+   * - ss_cold
+     - 20, ``signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 20`` at 6c1b68c,
+       before the clock and short inverters went to 0.35 um
      - 3.20 mV
      - +0.58 mV
      - 4.50 / 5.01 sigma
    * - ss_cold
-     - 80, seed 2, held-out run on the same design,
+     - 80, seed 2, on 6c1b68c's comparator,
        ``signoff sim signoff/bhasar.toml offset --corner ss_cold --samples 80 --seed 2``
      - 2.65 mV
      - +0.45 mV
      - 5.48 / 6.03 sigma
-   * - ss_cold
-     - 100, the two pooled
-     - 2.75 mV
-     - +0.47 mV
-     - 5.27 / 5.81 sigma
    * - tt
-     - 20, clean-clone CI run of ce52aad
-     - 3.20 mV
-     - +0.71 mV
-     - 7.14 / 8.32 sigma
+     - 20, clean-clone CI run of c6caca7
+     - 3.92 mV
+     - +0.94 mV
+     - 5.78 / 6.88 sigma
    * - ff_hot
-     - 20, clean-clone CI run of ce52aad
-     - 3.25 mV
-     - +0.85 mV
-     - 10.8 / 13.1 sigma
+     - 20, clean-clone CI run of c6caca7
+     - 4.06 mV
+     - +1.11 mV
+     - 8.6 / 10.6 sigma
 
-At ss_cold the CI run's samples give 4.495 sigma on the positive side, just under the 4.5 sigma
+The bank's reach at ss_cold is the same in both 20-sample runs (15.0 mV down, 15.5 mV up), but
+the same seeds draw larger raw offsets on the comparator with its inverters lengthened, and the
+CI run's samples give 3.71 sigma on the positive side, under the 4.5 sigma
 that the design aims at. A part whose raw offset lies beyond the bank's reach is left at code 0
 or 63 with the rest of its offset uncorrected.
 
@@ -755,7 +777,7 @@ decision moves the input difference from one cycle to the next. It also searches
 the calibrated code with trim, once with the inputs driven apart and once shorted as in the
 wake-up search, the second through an offset source in series with one side's input-pair gates.
 
-.. list-table:: Comparator kick, clean-clone CI run of ce52aad
+.. list-table:: Comparator kick, clean-clone CI run of c6caca7
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -767,7 +789,7 @@ wake-up search, the second through an offset source in series with one side's in
    * - largest kick of one decision (mV)
      - at most 0.12
      - 0.006
-     - 0.002
+     - 0.001
      - 0.008
    * - shorted trip against driven trip (mV)
      - at most 0.1
@@ -784,10 +806,11 @@ Drift
 
 The calibration code is held from the wake-up, so the offset moves with temperature after it.
 The drift bench calibrates at 27 C and then holds the code at -40 C and at 125 C. At tt the
-largest offset over the two temperatures is 1.84 mV in the worst of 20 fixed-seed samples
-(sample 3), 0.97 mV in the median sample and 0.16 mV in the best (clean-clone CI run of ce52aad,
-extracted comparator, schematic elsewhere), under the 2.3 mV stretch row. On the first drawn
-comparator, whose wake-up search truncated, the worst sample gave 2.34 mV.
+largest offset over the two temperatures is 2.91 mV in the worst of 20 fixed-seed samples
+(sample 7), 0.94 mV in the median sample and 0.22 mV in the best (clean-clone CI run of c6caca7,
+extracted comparator and switch, schematic elsewhere), over the 2.3 mV stretch row, which gates
+nothing; the next worst sample gives 2.28 mV. This run's seeds draw larger raw offsets than the
+run before (see Offset calibration), where the worst sample gave 1.84 mV.
 The bank's correction follows the input pair's Veff, which moves with temperature, while the
 threshold mismatch that it cancels does not. The model's record (doc/drift.rst, recorded on the first drawn comparator and not run again:
 the comparator's nominal parameters from the offset deck at the three temperatures, 5000
@@ -805,9 +828,9 @@ switch keeps its gate and boost nets away from its input and output, which run o
 bottom channel: its extraction couples 0.043 fF from the boosted gate and 0.004 fF from the
 bottom plate into the top plate (doc/design_notes.rst). Each passed DRC (the KLayout deck and
 Magic) and LVS against its schematic in ``signoff run signoff/comparator.toml`` and
-``signoff run signoff/bootstrap_switch.toml`` of @CIRUN@, and every converter bench
+``signoff run signoff/bootstrap_switch.toml`` of clean-clone CI run of c6caca7, and every converter bench
 simulates both extracted (capacitance only). On its extraction the switch's held error varies
-over the input (0.05, 0.6 and 1.15 V) by @HELD@ mV at tt, ss_cold and ff_hot, with one array
+over the input (0.05, 0.6 and 1.15 V) by 0.058, 0.061 and 0.073 mV at tt, ss_cold and ff_hot, with one array
 side as its load (held_spread, at most 0.1 mV). The macro's outline, pin placement and the
 layout of the arrays do not exist yet.
 
@@ -835,16 +858,16 @@ The following were not run, and no figure in this manual covers them.
 
 These figures were run and are not met, and each stands in signoff/pending:
 
-- the bootstrap switch's largest device voltage at ff_hot, @STRESS_FF@ against 1.98 V, out of
+- the bootstrap switch's largest device voltage at ff_hot, 2.05 V for 23.8 ns against 1.98 V, out of
   reach (see Electrical characteristics);
-- the calibration coverage at ss_cold, @COV@ sigma in the CI run's 20 samples against the
+- the calibration coverage at ss_cold, 3.71 sigma in the CI run's 20 samples against the
   4.5 sigma aimed at;
-- the ramp's check of the residual, @RAMP@.
+- the ramp's check of the residual, at tt in sample 8, 1.16 half-brackets from the search's trip.
 
 The sequencer's library estimate is 43.0 uW, over the 40 uW aimed at by the clock gating, since
 the calibration code takes the clock with an enable (doc/design_notes.rst). The planted
 latch_tail_length fault is not caught by decision_time (9.49 ns at ss_cold with the faulty
-latch tail, in the faults check of the clean-clone CI run of ce52aad) and is listed. On the 128-point
+latch tail, in the faults check of the clean-clone CI run of c6caca7) and is listed. On the 128-point
 record at ss_cold the model's SNDR lies 1.60 dB above the transistors', over the 1.5 dB aimed
 at (see SNDR on transistors). The benches work around two tool limits listed there, ngspice's
 Icarus shim, which misroutes or drops the bits of an output vector wider than 32 bits, and the
