@@ -255,7 +255,9 @@ held_spread deck in 17 s in all.
 failing item listed in signoff/pending) and SIGNOFF PASS for the comparator and the bootstrap
 switch. That is over the 40 minutes aimed at, and listed: signoff queues the project rows after
 the locked ones, so sndr_transistors began at minute 28, and its decks ran 28.4 minutes against
-12.5 in this table's previous record. The crossings of the
+12.5 in this table's previous record. The vss bond wire is one
+cause: the run's first deck took 16.1 minutes alone in ngspice, and 11.4 with the bond wire's
+1 nH set to 1 pH; the item is listed. The crossings of the
 ranges are recorded in doc/crossings.rst, the datasheet is doc/datasheet.rst.
 
 ![comparator layout](doc/comparator_layout.png) ![bootstrap switch layout](doc/bootstrap_switch_layout.png)
