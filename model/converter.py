@@ -115,6 +115,17 @@ class Converter:
     def mismatched(self, rng):
         return replace(self, p=self.p.mismatched(rng), n=self.n.mismatched(rng))
 
+    @property
+    def high_steps_v(self):
+        """Each weight's move of the input difference after a high decision: the p side's vref
+        half falls, the n side's vss half rises."""
+        return np.asarray(self.p.step_dn_v) + np.asarray(self.n.step_up_v)
+
+    @property
+    def low_steps_v(self):
+        """Each weight's move after a low decision, the other halves."""
+        return np.asarray(self.p.step_up_v) + np.asarray(self.n.step_dn_v)
+
     def params(self):
         """The parameters as plain numbers, the form of the model bench's params.json."""
         return {"temp_c": self.temp_c, "noise_v": self.noise_v, "trip_v": self.trip_v,
@@ -158,8 +169,7 @@ class Converter:
     def _search(self, v, noise, previous):
         """Ten decisions on each input difference; returns the codes and the last decisions."""
         code = np.zeros(v.shape, dtype=int)
-        high_step = np.asarray(self.p.step_dn_v) + np.asarray(self.n.step_up_v)
-        low_step = np.asarray(self.p.step_up_v) + np.asarray(self.n.step_dn_v)
+        high_step, low_step = self.high_steps_v, self.low_steps_v
         for i in range(1, 11):
             decision = v + noise[i - 1] > self.trip_v
             code += decision.astype(int) << (10 - i)

@@ -42,8 +42,7 @@ def transition_levels(converter):
     """T_1 to T_1023 of a converter without noise or kick, in volts of input difference."""
     if converter.noise_v != 0 or converter.kick_change_v != 0 or converter.kick_repeat_v != 0:
         raise ValueError("a fixed transfer needs a converter without noise or kick")
-    high_step = np.asarray(converter.p.step_dn_v) + np.asarray(converter.n.step_up_v)
-    low_step = np.asarray(converter.p.step_up_v) + np.asarray(converter.n.step_dn_v)
+    high_step, low_step = converter.high_steps_v, converter.low_steps_v
     if not (np.all(np.isfinite(high_step)) and np.all(np.isfinite(low_step))):
         raise ValueError("a step is not a number")
 

@@ -5,9 +5,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model import blocks
 from model.converter import LSB_V, WEIGHTS, Converter, Side
 from model.linearity import figures, static_linearity, transition_levels
+from test_model import cdac_log
 
 CODES = np.arange(1, 1024)
 
@@ -124,18 +124,6 @@ def test_levels_that_are_not_a_transfer_fail(levels):
 
 
 # the bench's figures from the cdac deck's log
-
-def cdac_log(up_scale=None, unit_ff=5.0, total_ff=5200.0, vref=1.2):
-    lines = [f"unit_ff = {unit_ff}", f"vref_a_v = {vref}", f"vref_b_v = {vref}"]
-    for k in range(WEIGHTS):
-        dn = vref * 2 ** k * unit_ff / total_ff * 1e3
-        up = dn * (up_scale or {}).get(k, 1.0)
-        for sequence in "ab":
-            high = blocks.rises_high(sequence, k)
-            lines.append(f"step_p_{sequence}{k}_mv = {-dn if high else up}")
-            lines.append(f"step_n_{sequence}{k}_mv = {up if high else -dn}")
-    return "\n".join(lines) + "\n"
-
 
 def test_figures_of_an_ideal_array():
     result = figures(cdac_log(), 27.0)

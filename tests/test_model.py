@@ -55,14 +55,16 @@ def test_cdac_log_missing_a_step_fails():
         blocks.cdac_sides(log)
 
 
-def cdac_log(unit_ff=5.0, total_ff=5200.0, vref=1.2):
+def cdac_log(unit_ff=5.0, total_ff=5200.0, vref=1.2, up_scale=None):
+    """A cdac deck's log of an ideal array; up_scale ({weight: factor}) scales the vss halves."""
     lines = [f"unit_ff = {unit_ff}", f"vref_a_v = {vref}", f"vref_b_v = {vref}"]
     for k in range(WEIGHTS):
-        step = vref * 2 ** k * unit_ff / total_ff * 1e3
+        dn = vref * 2 ** k * unit_ff / total_ff * 1e3
+        up = dn * (up_scale or {}).get(k, 1.0)
         for sequence in "ab":
             high = blocks.rises_high(sequence, k)
-            lines.append(f"step_p_{sequence}{k}_mv = {-step if high else step}")
-            lines.append(f"step_n_{sequence}{k}_mv = {step if high else -step}")
+            lines.append(f"step_p_{sequence}{k}_mv = {-dn if high else up}")
+            lines.append(f"step_n_{sequence}{k}_mv = {up if high else -dn}")
     return "\n".join(lines) + "\n"
 
 

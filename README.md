@@ -201,11 +201,12 @@ in doc/design_notes.rst, the last three in the row's out_of_reach; the row is li
 **Supplies apart**: each supply may lie anywhere in 1.62 to 1.98 V. Every gate on the vdda side
 that takes a vddd-level line is an nfet or a pfet of 0.35 um length, which stays off with its
 gate 0.36 V under its source (4.7 nA at w=0.84 at ff_hot against 4.9 uA at 0.15 um,
-`signoff sim benches/crossings.toml receiver_leakage --corner ff_hot`). At ff_hot in the CI run,
+`signoff sim benches/crossings.toml receiver_leakage --corner ff_hot` at f6fe4cb). At ff_hot in the CI run,
 vddd at 1.62 V with vdda at 1.98 V gives 91.0 uW and 0.720 uA in power-down, and vddd at
 1.98 V with vdda at 1.62 V 71.8 uW and 1.096 uA (power_vddd_low, power_vdda_low,
 powerdown_vddd_low and powerdown_vdda_low); with the former receivers the first case took
-235.6 uW. Weight 8's drivers, widened for the receivers' stage, settle within 1.17 mV in 4.41 ns
+235.6 uW (`signoff sim signoff/bhasar.toml power --corner ff_hot --at vddd_level=1.62 --at
+vdda_level=1.98` at 5e693ee with the receivers of 6c1b68c). Weight 8's drivers, widened for the receivers' stage, settle within 1.17 mV in 4.41 ns
 at ss_cold, within the plan's 5 ns (`signoff sim benches/crossings.toml driver_settling --corner
 ss_cold` at d3a71a0).
 
@@ -279,9 +280,11 @@ extraction couples 0.043 fF from the boosted gate and 0.004 fF from the boost ca
 plate into the top plate, 0.14 and 0.10 fF into the input (doc/design_notes.rst).
 `signoff run signoff/bootstrap_switch.toml` signs it off alone: DRC, LVS against
 spice/bootstrap_switch.spice, and the held error's spread over the input with one array side
-as its load, 0.058, 0.061 and 0.073 mV at tt, ss_cold and ff_hot (held_spread, at most 0.1 mV); the boost
+as its load, 0.058, 0.061 and 0.073 mV at tt, ss_cold and ff_hot in the clean-clone CI run of
+c6caca7 (held_spread, at most 0.1 mV); the boost
 capacitor's bottom plate left grounded through sampling (tests/faults/bootstrap_bottom_grounded.patch)
-moves it to 45 to 409 mV over the corners and is caught.
+moves it to 193, 409 and 45 mV at tt, ss_cold and ff_hot and is caught (the faults check of the
+same CI run).
 
 ## Ports
 
